@@ -23,11 +23,15 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/netlist/$*.log; exit 1; }
 
 # Calibration logic for d_cosim
-rtl: build/rtl/cal_ctrl.vvp
+rtl: build/rtl/cal_ctrl.vvp build/rtl/cal_bench.vvp
 
 build/rtl/cal_ctrl.vvp: rtl/cal_ctrl.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+build/rtl/cal_bench.vvp: rtl/cal_ctrl.sv benches/offset_probe.sv benches/cal_bench_top.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s cal_bench_top -o $@ $^
 
 # Whole converter at the typical corner
 typical: netlist rtl

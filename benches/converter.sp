@@ -163,4 +163,5 @@ rusage time totiter traniter tranpoints
 set wr_singlescale
 set wr_vecnames
 wrdata converter.dat coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 fine_a0 fine_a1 fine_a2 fine_a3 fine_a4 fine_a5 fine_a6 fine_a7 fine_a8 fine_a9 fine_a10 fine_a11 fine_a12 fine_a13 fine_a14 fine_a15 fine_a16 fine_a17 fine_a18 fine_a19 fine_a20 fine_a21 fine_a22 fine_a23 fine_a24 fine_a25 fine_a26 fine_a27 fine_a28 fine_a29 fine_a30 fine_a31 fine_a32 fine_b0 fine_b1 fine_b2 fine_b3 fine_b4 fine_b5 fine_b6 fine_b7 fine_b8 fine_b9 fine_b10 fine_b11 fine_b12 fine_b13 fine_b14 fine_b15 fine_b16 fine_b17 fine_b18 fine_b19 fine_b20 fine_b21 fine_b22 fine_b23 fine_b24 fine_b25 fine_b26 fine_b27 fine_b28 fine_b29 fine_b30 fine_b31 fine_b32 chan
+quit
 .endc

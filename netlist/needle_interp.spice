@@ -34,7 +34,7 @@ xcoarse inp_i inn_i tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap2
 + coarseb13 coarseb14 vdd vss coarse_flash
 
 * fine channel A
-xfine_a inp_i inn_i vcm vbn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9
+xfine_a vdd vss inp_i inn_i vcm vbn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9
 + coarse10 coarse11 coarse12 coarse13 coarse14 coarseb0 coarseb1 coarseb2 coarseb3 coarseb4 coarseb5 coarseb6
 + coarseb7 coarseb8 coarseb9 coarseb10 coarseb11 coarseb12 coarseb13 coarseb14 vrefn tap1 tap2 tap3 tap4 tap5
 + tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24
@@ -42,10 +42,10 @@ xfine_a inp_i inn_i vcm vbn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coar
 + trim_a4 a_samp a_sampb a_rst1 a_rst2 a_rst3 a_rstc a_ref a_refb a_strobe a_strobeb fine_a0 fine_a1 fine_a2
 + fine_a3 fine_a4 fine_a5 fine_a6 fine_a7 fine_a8 fine_a9 fine_a10 fine_a11 fine_a12 fine_a13 fine_a14 fine_a15
 + fine_a16 fine_a17 fine_a18 fine_a19 fine_a20 fine_a21 fine_a22 fine_a23 fine_a24 fine_a25 fine_a26 fine_a27
-+ fine_a28 fine_a29 fine_a30 fine_a31 fine_a32 vdd vss fine_channel
++ fine_a28 fine_a29 fine_a30 fine_a31 fine_a32 fine_channel
 
 * fine channel B
-xfine_b inp_i inn_i vcm vbn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9
+xfine_b vdd vss inp_i inn_i vcm vbn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9
 + coarse10 coarse11 coarse12 coarse13 coarse14 coarseb0 coarseb1 coarseb2 coarseb3 coarseb4 coarseb5 coarseb6
 + coarseb7 coarseb8 coarseb9 coarseb10 coarseb11 coarseb12 coarseb13 coarseb14 vrefn tap1 tap2 tap3 tap4 tap5
 + tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24
@@ -53,7 +53,7 @@ xfine_b inp_i inn_i vcm vbn coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coar
 + trim_b4 b_samp b_sampb b_rst1 b_rst2 b_rst3 b_rstc b_ref b_refb b_strobe b_strobeb fine_b0 fine_b1 fine_b2
 + fine_b3 fine_b4 fine_b5 fine_b6 fine_b7 fine_b8 fine_b9 fine_b10 fine_b11 fine_b12 fine_b13 fine_b14 fine_b15
 + fine_b16 fine_b17 fine_b18 fine_b19 fine_b20 fine_b21 fine_b22 fine_b23 fine_b24 fine_b25 fine_b26 fine_b27
-+ fine_b28 fine_b29 fine_b30 fine_b31 fine_b32 vdd vss fine_channel
++ fine_b28 fine_b29 fine_b30 fine_b31 fine_b32 fine_channel
 
 * wire estimates: input lines to 50 switches, taps to both banks and the coarse flash, clock lines across the channels
 cwinp inp_i vss 100f

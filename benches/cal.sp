@@ -1,0 +1,257 @@
+* needle-interp start-up calibration on the midscale paths of both fine channels
+.include ../netlist/fine_unit.spice
+
+* midscale path of one fine channel: unit 2, preamps 4 and 8, comparator 16, with their neighbours as loads
+.subckt midscale_path vdd vss inp inn vcm vbn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3
++ cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
++ tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
++ tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 k0 k1 k2 k3 k4 samp sampb rst1 rst2 rst3 rstc ref refb strobe
++ strobeb quiet f16
+xbank c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12
++ cb13 cb14 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34
++ tap35 tap36 rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4 vdd vss select_bank
+xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 vdd vss trim_plates
+xunit2 inp inn rp2 rn2 samp sampb rst1 vcm vbn pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 s1p s1n vdd vss
++ fine_unit
+* sampling capacitors of the other units on their reference lines, and the other units' trim slices
+xcsp0 vcm rp0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xcsn0 vcm rn0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xtrim0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
+xcsp1 vcm rp1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xcsn1 vcm rn1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xtrim1 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
+xcsp3 vcm rp3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xcsn3 vcm rn3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xtrim3 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
+xcsp4 vcm rp4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xcsn4 vcm rn4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+xtrim4 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
+* stage 2: preamp 4 direct, preamps 3 and 5 as interpolating neighbours
+xc2dp1 a2p s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2dp2 a2p s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2lp1 a2lp s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2lp2 a2lp quiet sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2rp1 a2rp s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2rp2 a2rp quiet sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2dn1 a2n s1n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2dn2 a2n s1n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2ln1 a2ln s1n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2ln2 a2ln quiet sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2rn1 a2rn s1n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc2rn2 a2rn quiet sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xs2 a2p a2n rst2 vcm vbn s2p s2n vdd vss preamp
+xs2l a2lp a2ln rst2 vcm vbn s2lp s2ln vdd vss preamp
+xs2r a2rp a2rn rst2 vcm vbn s2rp s2rn vdd vss preamp
+* stage 3: preamp 8 direct, preamps 7 and 9 as neighbours
+xc3dp1 a3p s2p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3dp2 a3p s2p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3lp1 a3lp s2p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3lp2 a3lp s2lp sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3rp1 a3rp s2p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3rp2 a3rp s2rp sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3dn1 a3n s2n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3dn2 a3n s2n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3ln1 a3ln s2n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3ln2 a3ln s2ln sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3rn1 a3rn s2n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc3rn2 a3rn s2rn sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xs3 a3p a3n rst3 vcm vbn s3p s3n vdd vss preamp
+xs3l a3lp a3ln rst3 vcm vbn s3lp s3ln vdd vss preamp
+xs3r a3rp a3rn rst3 vcm vbn s3rp s3rn vdd vss preamp
+* comparator 16 direct, 15 and 17 as neighbours
+xc4dp1 a4p s3p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4dp2 a4p s3p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4lp1 a4lp s3p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4lp2 a4lp s3lp sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4rp1 a4rp s3p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4rp2 a4rp s3rp sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4dn1 a4n s3n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4dn2 a4n s3n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4ln1 a4ln s3n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4ln2 a4ln s3ln sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4rn1 a4rn s3n sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xc4rn2 a4rn s3rn sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+xcmp16 a4p a4n strobe strobeb rstc vcm f16 fb16 vdd vss comparator
+xcmp15 a4lp a4ln strobe strobeb rstc vcm f15 fb15 vdd vss comparator
+xcmp17 a4rp a4rn strobe strobeb rstc vcm f17 fb17 vdd vss comparator
+* outputs of the neighbours loaded as by their own interpolation capacitors
+xls2lp s2lp vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls2ln s2ln vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls2rp s2rp vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls2rn s2rn vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls3lp s3lp vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls3ln s3ln vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls3rp s3rp vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+xls3rn s3rn vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
+* wire estimates as in the fine channel
+cwrp2 rp2 vss 30f
+cwrn2 rn2 vss 30f
+cws1p s1p vss 6f
+cws1n s1n vss 6f
+cwa2p a2p vss 2f
+cwa2n a2n vss 2f
+cws2p s2p vss 5f
+cws2n s2n vss 5f
+cwa3p a3p vss 2f
+cwa3n a3n vss 2f
+cws3p s3p vss 5f
+cws3n s3n vss 5f
+cwa4p a4p vss 2f
+cwa4n a4n vss 2f
+.ends midscale_path
+
+* Phases, in periods of 25 ns: the probe measures both transitions with the trims at midscale, the
+* calibration logic then runs with a full-scale sine at the pins, and the probe measures again.
+.param period=25n first_rise=0.55n edge=0.1n lsb={1.2/256}
+.param probe1={first_rise+3*period+5n} cal_start={first_rise+33*period+5n}
+.param probe2={first_rise+96*period+5n} tstop={first_rise+126*period}
+.param read1={first_rise+32*period} read2={tstop-0.5*period}
+.param fin=8.125e6 amplitude={0.6*pwr(10,-1/20)} span={4*lsb}
+
+* supply, references and common mode from the bench
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp vrefp_s 0 1.2375
+rrefp vrefp_s vrefp 2
+vrefn vrefn_s 0 0.5625
+rrefn vrefn_s vrefn 2
+vcm vcm_s 0 0.9
+rcm vcm_s vcm 2
+
+* clock through 50 ohm, macro reset, calibration logic reset
+vclk clk_s 0 pulse(0 {vdd} 0.5n {edge} {edge} {period/2-edge} {period})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 {2.2*period} 0 {2.2*period+edge} {vdd})
+rrst rst_s rst_n 50
+vrstcal rstcal 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd})
+vstart start 0 pwl(0 0 {probe1} 0 {probe1+edge} 1 {probe2-period} 1 {probe2-period+edge} 0 {probe2} 0 {probe2+edge} 1)
+venable enable 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd})
+
+* pins through 50 ohm: the sine during calibration, the probe's level for the sampling channel otherwise
+bdiff diff 0 v=(time > {cal_start} && time < {probe2-period}) ? {amplitude}*sin(2*pi*{fin}*time) :
++ {span}*((v(chan) > 0.5*{vdd} ? v(level_b) : v(level_a)) - 0.5)
+binp inp_s 0 v=0.9+0.5*v(diff)
+binn inn_s 0 v=0.9-0.5*v(diff)
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* coarse thermometer for segment 8, which a shorted or near-zero input selects
+vc0 c0 0 {vdd}
+vc1 c1 0 {vdd}
+vc2 c2 0 {vdd}
+vc3 c3 0 {vdd}
+vc4 c4 0 {vdd}
+vc5 c5 0 {vdd}
+vc6 c6 0 {vdd}
+vc7 c7 0 {vdd}
+vc8 c8 0 0
+vc9 c9 0 0
+vc10 c10 0 0
+vc11 c11 0 0
+vc12 c12 0 0
+vc13 c13 0 0
+vc14 c14 0 0
+vcb0 cb0 0 0
+vcb1 cb1 0 0
+vcb2 cb2 0 0
+vcb3 cb3 0 0
+vcb4 cb4 0 0
+vcb5 cb5 0 0
+vcb6 cb6 0 0
+vcb7 cb7 0 0
+vcb8 cb8 0 {vdd}
+vcb9 cb9 0 {vdd}
+vcb10 cb10 0 {vdd}
+vcb11 cb11 0 {vdd}
+vcb12 cb12 0 {vdd}
+vcb13 cb13 0 {vdd}
+vcb14 cb14 0 {vdd}
+
+* macro blocks
+xcal inp inn cal_short vcm inp_i inn_i vdd vss cal_switch
+xladder vrefp vrefn vcm tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34
++ tap35 vss ladder
+xbias vbn vdd vss bias_gm
+xclk clk rst_n chan c_rst1 c_samp c_sampb c_rstc c_ref c_refb c_strobe c_strobeb a_rst1 a_samp a_sampb a_rst2
++ a_rst3 a_rstc a_ref a_refb a_strobe a_strobeb b_rst1 b_samp b_sampb b_rst2 b_rst3 b_rstc b_ref b_refb
++ b_strobe b_strobeb vdd vss clkgen
+xpath_a vdd vss inp_i inn_i vcm vbn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5
++ cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
++ tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30
++ tap31 tap32 tap33 tap34 tap35 vrefp trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 a_samp a_sampb a_rst1 a_rst2
++ a_rst3 a_rstc a_ref a_refb a_strobe a_strobeb quiet fine_a16 midscale_path
+xpath_b vdd vss inp_i inn_i vcm vbn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5
++ cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
++ tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30
++ tap31 tap32 tap33 tap34 tap35 vrefp trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 b_samp b_sampb b_rst1 b_rst2
++ b_rst3 b_rstc b_ref b_refb b_strobe b_strobeb quiet fine_b16 midscale_path
+vquiet quiet 0 1.0
+cwinp inp_i vss 100f
+cwinn inn_i vss 100f
+cwvbn vbn vss 150f
+cla16 fine_a16 0 5f
+clb16 fine_b16 0 5f
+
+* calibration logic as RTL with the bench probe in one co-simulation, outputs to the macro through kit buffers
+abridge_in [clk rstcal fine_a16 fine_b16] [clk_d rstcal_d fine_a16_d fine_b16_d] to_digital
+.model to_digital adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+aprobe_in [start] [start_d] to_digital_probe
+.model to_digital_probe adc_bridge in_low=0.4 in_high=0.6 rise_delay=10p fall_delay=10p
+acal [clk_d rstcal_d start_d fine_a16_d fine_b16_d]
++ [short_d ta4_d ta3_d ta2_d ta1_d ta0_d tb4_d tb3_d tb2_d tb1_d tb0_d done_d
++ la6 la5 la4 la3 la2 la1 la0 lb6 lb5 lb4 lb3 lb2 lb1 lb0 probe_done] null cal_rtl
+.model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_bench.vvp"]
+abridge_out [short_d ta4_d ta3_d ta2_d ta1_d ta0_d tb4_d tb3_d tb2_d tb1_d tb0_d done_d]
++ [short_r ta4_r ta3_r ta2_r ta1_r ta0_r tb4_r tb3_r tb2_r tb1_r tb0_r cal_done] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+xgate short_r enable vss vss vdd vdd cal_short sky130_fd_sc_hd__and2_1
+xtrim_a0 ta0_r vss vss vdd vdd trim_a0 sky130_fd_sc_hd__buf_2
+xtrim_a1 ta1_r vss vss vdd vdd trim_a1 sky130_fd_sc_hd__buf_2
+xtrim_a2 ta2_r vss vss vdd vdd trim_a2 sky130_fd_sc_hd__buf_2
+xtrim_a3 ta3_r vss vss vdd vdd trim_a3 sky130_fd_sc_hd__buf_2
+xtrim_a4 ta4_r vss vss vdd vdd trim_a4 sky130_fd_sc_hd__buf_2
+xtrim_b0 tb0_r vss vss vdd vdd trim_b0 sky130_fd_sc_hd__buf_2
+xtrim_b1 tb1_r vss vss vdd vdd trim_b1 sky130_fd_sc_hd__buf_2
+xtrim_b2 tb2_r vss vss vdd vdd trim_b2 sky130_fd_sc_hd__buf_2
+xtrim_b3 tb3_r vss vss vdd vdd trim_b3 sky130_fd_sc_hd__buf_2
+xtrim_b4 tb4_r vss vss vdd vdd trim_b4 sky130_fd_sc_hd__buf_2
+
+* probe levels as 0 to 1 V
+aprobe_out [la6 la5 la4 la3 la2 la1 la0 lb6 lb5 lb4 lb3 lb2 lb1 lb0 probe_done]
++ [va6 va5 va4 va3 va2 va1 va0 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vprobe_done] unit_levels
+.model unit_levels dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
+blevel_a level_a 0 v=(64*v(va6)+32*v(va5)+16*v(va4)+8*v(va3)+4*v(va2)+2*v(va1)+v(va0)+0.5)/128
+blevel_b level_b 0 v=(64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(vb1)+v(vb0)+0.5)/128
+
+.options klu
+.save chan fine_a16 fine_b16 level_a level_b cal_done cal_short trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
++ trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vprobe_done
+.tran 0.5n {tstop}
+
+* transitions in LSB, from the probe's last level (the middle of its last step)
+.meas tran level_a_before find v(level_a) at={read1}
+.meas tran level_b_before find v(level_b) at={read1}
+.meas tran level_a_after find v(level_a) at={read2}
+.meas tran level_b_after find v(level_b) at={read2}
+.meas tran probe_done_before find v(vprobe_done) at={read1}
+.meas tran probe_done_after find v(vprobe_done) at={read2}
+.meas tran calibrated find v(cal_done) at={read2}
+.meas tran code_a0 find v(trim_a0) at={read2}
+.meas tran code_a1 find v(trim_a1) at={read2}
+.meas tran code_a2 find v(trim_a2) at={read2}
+.meas tran code_a3 find v(trim_a3) at={read2}
+.meas tran code_a4 find v(trim_a4) at={read2}
+.meas tran code_b0 find v(trim_b0) at={read2}
+.meas tran code_b1 find v(trim_b1) at={read2}
+.meas tran code_b2 find v(trim_b2) at={read2}
+.meas tran code_b3 find v(trim_b3) at={read2}
+.meas tran code_b4 find v(trim_b4) at={read2}
+
+.control
+set num_threads=1
+run
+rusage time totiter traniter tranpoints
+quit
+.endc
