@@ -1,7 +1,8 @@
 * needle-interp start-up calibration on the midscale paths of both fine channels
 .include ../netlist/fine_unit.spice
 
-* midscale path of one fine channel: unit 2, preamps 4 and 8, comparator 16, with their neighbours as loads
+* midscale path of one fine channel: unit 2 and its stage-1 preamp, preamps 4 and 8, comparator 16,
+* with their interpolating neighbours as loads
 .subckt midscale_path vdd vss inp inn vcm vbn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3
 + cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
@@ -12,8 +13,8 @@ xbank c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5 
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34
 + tap35 tap36 rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4 vdd vss select_bank
 xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 vdd vss trim_plates
-xunit2 inp inn rp2 rn2 samp sampb rst1 vcm vbn pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 s1p s1n vdd vss
-+ fine_unit
+xunit2 inp inn rp2 rn2 samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 g2p g2n vdd vss fine_unit
+xs1 g2n g2p rst1 vcm vbn s1p s1n vdd vss preamp
 * sampling capacitors of the other units on their reference lines, and the other units' trim slices
 xcsp0 vcm rp0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 xcsn0 vcm rn0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67

@@ -1,6 +1,5 @@
 * fine unit
-.subckt fine_unit inp inn rp rn samp sampb rst1 vcm vbn
-+ pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 outp outn vdd vss
+.subckt fine_unit inp inn rp rn samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 gp gn vdd vss
 
 * sampling switches onto the reference lines, which are the bottom plates
 xsp inp samp sampb rp vdd vss bootstrap_switch
@@ -12,9 +11,6 @@ xcsn gn rn sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 
 * trim capacitors on the same top plates
 xtrim pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 gp gn trim_slice
-
-* stage-1 preamp, inputs crossed so that outp rises with inp - inn
-xamp gn gp rst1 vcm vbn outp outn vdd vss preamp
 
 * wire estimates
 cwgp gp vss 4f

@@ -1,5 +1,6 @@
 * needle-interp top level
 .include fine_unit.spice
+.include interp_core.spice
 .include fine_channel.spice
 .include coarse_unit.spice
 .include coarse_flash.spice

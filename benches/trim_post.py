@@ -1,0 +1,37 @@
+"""Trim step and range from the preamp inputs"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import spice_data, trim  # noqa: E402
+
+PARAMETERS = ["bench_period", "bench_tstart", "bench_read", "bench_delta", "bench_conversions", "bench_lsb"]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    given = spice_data.log_values(folder / "run.log", PARAMETERS)
+    columns = spice_data.table(folder / "trim.dat", ["time", "gp", "gn"])
+    count = int(given["bench_conversions"])
+    instants = given["bench_tstart"] + np.arange(count) * given["bench_period"] + given["bench_read"]
+    difference = (spice_data.sample(columns["time"], columns["gn"], instants)
+                  - spice_data.sample(columns["time"], columns["gp"], instants))
+    shift, attenuation = trim.shifts(difference[0], difference[1], given["bench_delta"], difference[2:])
+    step, reach = trim.figures(shift / given["bench_lsb"])
+    print(f"step_lsb = {step:.4f}")
+    print(f"range_lsb = {reach:.4f}")
+    print(f"mean_step_lsb = {np.mean(np.abs(np.diff(shift))) / given['bench_lsb']:.4f}")
+    print(f"attenuation = {attenuation:.4f}")
+    np.savetxt(folder / "shifts.txt", shift / given["bench_lsb"], fmt="%.4f")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ValueError as error:
+        raise SystemExit(f"trim_post: {error}")

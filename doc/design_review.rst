@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of needle-interp was reviewed before design work by reading and hand calculation. Each
+finding below names the case that fails, its severity, the fix or the reason for none, and the bench
+or run that covers it. R1 to R11 are the findings on the first plan, C1 and C2 come from a second
+reading of the plan and the specification, and D1 onwards were found while designing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A double-tail comparator resets both outputs low, so a NAND latch behind it reads
+       Q = Qb = 1 during reset, the thermometer reads all ones and the bank selects the wrong
+       segment.
+     - Blocks every converter row
+     - NOR latch on the outputs that reset low, holding through reset.
+     - Comparator bench (hold through 20 ns of reset at every corner, row comparator_hold).
+       Converter bench counts the select lines that are high while a bank is on.
+   * - R2
+     - Plain 1.8 V switches passing 0.5 to 1.25 V are off at ss, 1.62 V, -40 C, so reference
+       lines and resets cannot settle.
+     - Blocks the rows at ss
+     - Native NMOS (nfet_03v3_nvt, L = 0.5 um) switches, with low-Vt PMOS where a
+       transmission gate is used. Budget under 5 kohm from 0.5 to 1.25 V at ss_cold.
+     - Switch bench at every corner (rows switch_ron and reference_settling).
+   * - R3
+     - A 3 fF trim unit against a 100 fF sampling capacitor moves the step by 13 % over the
+       capacitor corners, so the step and range rows cannot both hold.
+     - Blocks trim_step and trim_range
+     - Code k shifts the channel by (k - 15.5) steps. The sampling capacitor is 67 units of the
+       1 um trim unit cell, and each plate swings by one ladder tap, so the step is 16/67 of an
+       LSB at every corner.
+     - Trim bench over all 32 codes at every corner.
+   * - R4
+     - While the input switches stay on, each later reset release stores the input's movement,
+       so coarse and fine sample 0.5 to 0.9 ns apart.
+     - Degrades every converter row
+     - The input switches of the coarse flash and of the sampling channel open with the stage-1
+       reset from one clock edge, and the later resets open after them.
+     - Sampling bench at tt and ss_cold (row sampling_skew, 0.1 ns).
+   * - R5
+     - The gain to the comparators is about 15, not 27, so a small comparator input pair leaves
+       about 0.7 LSB of DNL.
+     - Degrades the DNL margin
+     - Every gain factor is measured, and the comparator input pair is sized for its offset at
+       the real gain.
+     - Core bench prints the gain to the comparators. Comparator bench with mismatch samples
+       prints the offset.
+   * - R6
+     - Trimming on comparator 16 moves its own offset onto the whole channel.
+     - Blocks the half-rate spur in intent
+     - Comparator offset kept small against the gain. The model is to take every comparator's
+       offset and calibrate through comparator 16 (see C2).
+     - Calibration bench reports the mismatch before and after on every seed. The model is not
+       built yet.
+   * - R7
+     - The converter run was estimated at 28 to 68 CPU minutes and the CI run over 60 minutes.
+     - Blocks the CI budget
+     - The cost was measured on 8 periods before the full run, and each bench logs its CPU time.
+     - Run logs of every bench (ngspice rusage).
+   * - R8
+     - The SNDR of a 64-sample record depends on the sampling phase by up to 3.4 dB.
+     - Degrades the sndr_typical margin
+     - The converter bench prints the SNDR of an ideal quantizer at the fitted sampling phase.
+     - Converter bench at every corner.
+   * - R9
+     - A search without redundancy turns one wrong decision into a residual of up to 1.4 steps.
+     - Degrades the calibration yield
+     - Each bit is decided by the majority of three conversions of comparator 16.
+     - Calibration bench, and its RTL under Icarus.
+   * - R10
+     - A calibration that starts before the bias has settled trims the wrong offset.
+     - Degrades offset_mismatch_cal
+     - rst_n is released at least 3 us after the supply is in range, a requirement of the macro.
+       Benches start from a settled supply.
+     - Bias bench (start-up within the ramp at every corner). The supply-ramp calibration run is
+       not built yet.
+   * - R11
+     - A 2 kohm ladder needs parallel resistors in every segment.
+     - Minor
+     - 4 to 8 kohm in all, one or two resistors a segment.
+     - Ladder bench at every corner (row ladder_taps).
+   * - C1
+     - The calibration short cannot override a live 50 ohm source, so the trim search follows
+       the input signal.
+     - Blocks offset_mismatch_cal with a live source
+     - Series switches between the pins and the internal input lines open while cal_short is
+       high, and the internal lines are shorted to vcm.
+     - Calibration bench runs with a full-scale 8.125 MHz sine at the pins. Switch bench prints
+       the residue of the short against that sine.
+   * - C2
+     - Comparator 16's offset is moved onto the whole channel, but neither the calibration row nor
+       a model that assumes one step of residual counts it.
+     - Degrades the half-rate spur
+     - The model is to run the search through comparator 16 with its offset and noise over fixed
+       seeds, and take the spur from the resulting channel offsets.
+     - Not built yet (model).
