@@ -37,12 +37,19 @@ build/rtl/cal_bench.vvp: rtl/cal_ctrl.sv benches/offset_probe.sv benches/cal_ben
 typical: netlist rtl
 	signoff sim $(CONFIG) converter --corner tt --out build/signoff/typical
 
-# Whole converter at every corner, and the calibration with mismatch seeds
+# Whole converter at every corner, and the calibration with mismatch seeds; each run records its
+# table in build/signoff/corners*/spec, failures too
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 corners: netlist rtl
-	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) converter --corner $$corner --out build/signoff/corners_$$corner || exit 1; \
-	done
-	signoff sim $(CONFIG) cal --samples 5 --out build/signoff/corners_cal
+	signoff sim $(CONFIG) converter --corner $(subst $(space),$(comma),$(CORNERS)) --out build/signoff/corners; \
+	  converter=$$?; \
+	  signoff sim $(CONFIG) cal --samples 5 --out build/signoff/corners_cal; \
+	  cal=$$?; \
+	  cat build/signoff/corners/spec/table.md build/signoff/corners_cal/spec/table.md; \
+	  test $$converter = 0 -a $$cal = 0
 
 cal: netlist rtl
 	signoff sim $(CONFIG) cal --corner tt --samples 5 --out build/signoff/cal

@@ -46,5 +46,7 @@ let drift_pct = (final_tail / before_final_tail - 1) * 100
 let bias_block_ua = final_block * 1e6
 let bias_block_uw = final_block * supply_end * 1e6
 print startup_us bias_ua bias_block_ua bias_block_uw drift_pct
+* log the simulation cost
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -1,32 +1,28 @@
 * needle-interp start-up calibration on the midscale paths of both fine channels
 .include ../netlist/fine_unit.spice
 
-* midscale path of one fine channel: unit 2 and its stage-1 preamp, preamps 4 and 8, comparator 16,
-* with their interpolating neighbours as loads
+* midscale path of one fine channel: the bank's select gates and line 2, unit 2 and its stage-1 preamp,
+* preamps 4 and 8 and comparator 16, with their interpolating neighbours as loads
 .subckt midscale_path vdd vss inp inn vcm vbn c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3
 + cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10
 + tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28
 + tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 k0 k1 k2 k3 k4 samp sampb rst1 rst2 rst3 rstc ref refb strobe
 + strobeb quiet f16
-xbank c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12
-+ cb13 cb14 ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
-+ tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34
-+ tap35 tap36 rp0 rp1 rp2 rp3 rp4 rn0 rn1 rn2 rn3 rn4 vdd vss select_bank
+xselect c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11
++ cb12 cb13 cb14 ref sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd vss
++ bank_select
+xline2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2
++ selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 tap2 tap4 tap6 tap8 tap10
++ tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap32 tap30 tap28 tap26 tap24 tap22
++ tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 tap4 rp2 rn2 vdd vss bank_line
 xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 vdd vss trim_plates
 xunit2 inp inn rp2 rn2 samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 g2p g2n vdd vss fine_unit
 xs1 g2n g2p rst1 vcm vbn s1p s1n vdd vss preamp
-* sampling capacitors of the other units on their reference lines, and the other units' trim slices
-xcsp0 vcm rp0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
-xcsn0 vcm rn0 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
+* the other units' trim slices on the plate lines
 xtrim0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
-xcsp1 vcm rp1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
-xcsn1 vcm rn1 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 xtrim1 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
-xcsp3 vcm rp3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
-xcsn3 vcm rn3 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 xtrim3 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
-xcsp4 vcm rp4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
-xcsn4 vcm rn4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 xtrim4 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice
 * stage 2: preamp 4 direct, preamps 3 and 5 as interpolating neighbours
 xc2dp1 a2p s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
@@ -88,6 +84,38 @@ xls3rn s3rn vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=2 m=2
 * wire estimates as in the fine channel
 cwrp2 rp2 vss 30f
 cwrn2 rn2 vss 30f
+cwsel0 sel0 vss 20f
+cwselb0 selb0 vss 20f
+cwsel1 sel1 vss 20f
+cwselb1 selb1 vss 20f
+cwsel2 sel2 vss 20f
+cwselb2 selb2 vss 20f
+cwsel3 sel3 vss 20f
+cwselb3 selb3 vss 20f
+cwsel4 sel4 vss 20f
+cwselb4 selb4 vss 20f
+cwsel5 sel5 vss 20f
+cwselb5 selb5 vss 20f
+cwsel6 sel6 vss 20f
+cwselb6 selb6 vss 20f
+cwsel7 sel7 vss 20f
+cwselb7 selb7 vss 20f
+cwsel8 sel8 vss 20f
+cwselb8 selb8 vss 20f
+cwsel9 sel9 vss 20f
+cwselb9 selb9 vss 20f
+cwsel10 sel10 vss 20f
+cwselb10 selb10 vss 20f
+cwsel11 sel11 vss 20f
+cwselb11 selb11 vss 20f
+cwsel12 sel12 vss 20f
+cwselb12 selb12 vss 20f
+cwsel13 sel13 vss 20f
+cwselb13 selb13 vss 20f
+cwsel14 sel14 vss 20f
+cwselb14 selb14 vss 20f
+cwsel15 sel15 vss 20f
+cwselb15 selb15 vss 20f
 cws1p s1p vss 6f
 cws1n s1n vss 6f
 cwa2p a2p vss 2f
@@ -103,15 +131,17 @@ cwa4n a4n vss 2f
 .ends midscale_path
 
 * Phases, in periods of 25 ns: the probe measures both transitions with the trims at midscale, the
-* calibration logic then runs with a full-scale sine at the pins, and the probe measures again.
+* calibration logic then runs with a full-scale sine at the pins, and the probe measures again. The
+* logic takes its wait of 4 periods (the bench's copy), five bits of 9 periods and one to finish.
 .param period=25n first_rise=0.55n edge=0.1n lsb={1.2/256}
 .param probe1={first_rise+3*period+5n} cal_start={first_rise+33*period+5n}
-.param probe2={first_rise+96*period+5n} tstop={first_rise+126*period}
+.param probe2={first_rise+84*period+5n} tstop={first_rise+114*period}
 .param read1={first_rise+32*period} read2={tstop-0.5*period}
 .param fin=8.125e6 amplitude={0.6*pwr(10,-1/20)} span={4*lsb}
 
-* supply, references and common mode from the bench
-vdd vdd 0 {vdd}
+* supply, references and common mode from the bench; the supply ramps up from zero, so that the run starts
+* from a known state with no operating point (one with the latches and the co-simulation did not converge)
+vdd vdd 0 pwl(0 0 5n {vdd})
 vss vss 0 0
 vrefp vrefp_s 0 1.2375
 rrefp vrefp_s vrefp 2
@@ -129,9 +159,13 @@ vrstcal rstcal 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd})
 vstart start 0 pwl(0 0 {probe1} 0 {probe1+edge} 1 {probe2-period} 1 {probe2-period+edge} 0 {probe2} 0 {probe2+edge} 1)
 venable enable 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd})
 
-* pins through 50 ohm: the sine during calibration, the probe's level for the sampling channel otherwise
-bdiff diff 0 v=(time > {cal_start} && time < {probe2-period}) ? {amplitude}*sin(2*pi*{fin}*time) :
-+ {span}*((v(chan) > 0.5*{vdd} ? v(level_b) : v(level_a)) - 0.5)
+* pins through 50 ohm: the sine during calibration, the probe's level for the sampling channel otherwise.
+* Windows and the blend between the channels' levels are continuous, because a hard switch on a node
+* voltage flips between Newton iterations.
+bwindow window 0 v=min(1, max(0, (time-{cal_start})/1n))*min(1, max(0, ({probe2-period}-time)/1n))
+bblend blend 0 v=min(1, max(0, (v(chan)-0.4*{vdd})/(0.2*{vdd})))
+bdiff diff 0 v=v(window)*{amplitude}*sin(2*pi*{fin}*time)
++ + (1-v(window))*{span}*(v(blend)*v(level_b) + (1-v(blend))*v(level_a) - 0.5)
 binp inp_s 0 v=0.9+0.5*v(diff)
 binn inn_s 0 v=0.9-0.5*v(diff)
 rinp inp_s inp 50
@@ -192,21 +226,78 @@ vquiet quiet 0 1.0
 cwinp inp_i vss 100f
 cwinn inn_i vss 100f
 cwvbn vbn vss 150f
+* wire estimates of the clock lines as at the top level
+cwc_rst1 c_rst1 vss 60f
+cwc_samp c_samp vss 60f
+cwc_sampb c_sampb vss 60f
+cwc_rstc c_rstc vss 60f
+cwc_ref c_ref vss 60f
+cwc_refb c_refb vss 60f
+cwc_strobe c_strobe vss 60f
+cwc_strobeb c_strobeb vss 60f
+cwa_rst1 a_rst1 vss 80f
+cwa_samp a_samp vss 80f
+cwa_sampb a_sampb vss 80f
+cwa_rst2 a_rst2 vss 80f
+cwa_rst3 a_rst3 vss 80f
+cwa_rstc a_rstc vss 80f
+cwa_ref a_ref vss 80f
+cwa_refb a_refb vss 80f
+cwa_strobe a_strobe vss 80f
+cwa_strobeb a_strobeb vss 80f
+cwb_rst1 b_rst1 vss 80f
+cwb_samp b_samp vss 80f
+cwb_sampb b_sampb vss 80f
+cwb_rst2 b_rst2 vss 80f
+cwb_rst3 b_rst3 vss 80f
+cwb_rstc b_rstc vss 80f
+cwb_ref b_ref vss 80f
+cwb_refb b_refb vss 80f
+cwb_strobe b_strobe vss 80f
+cwb_strobeb b_strobeb vss 80f
 cla16 fine_a16 0 5f
 clb16 fine_b16 0 5f
 
-* calibration logic as RTL with the bench probe in one co-simulation, outputs to the macro through kit buffers
+* calibration logic as RTL with the bench probe in one co-simulation, outputs to the macro through kit buffers.
+* Its outputs become voltages through d_to_real and real_to_v: a dac_bridge driving the buffers' gates
+* made ngspice take about 19 Newton iterations a time point.
 abridge_in [clk rstcal fine_a16 fine_b16] [clk_d rstcal_d fine_a16_d fine_b16_d] to_digital
-.model to_digital adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+* The bridges have one threshold: between in_low and in_high an adc_bridge gives an unknown state, and
+* Verilog takes 0 to x and x to 1 as two rising edges, so a time point inside that band counted a clock
+* edge twice.
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 aprobe_in [start] [start_d] to_digital_probe
-.model to_digital_probe adc_bridge in_low=0.4 in_high=0.6 rise_delay=10p fall_delay=10p
+.model to_digital_probe adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
 acal [clk_d rstcal_d start_d fine_a16_d fine_b16_d]
 + [short_d ta4_d ta3_d ta2_d ta1_d ta0_d tb4_d tb3_d tb2_d tb1_d tb0_d done_d
 + la6 la5 la4 la3 la2 la1 la0 lb6 lb5 lb4 lb3 lb2 lb1 lb0 probe_done] null cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_bench.vvp"]
-abridge_out [short_d ta4_d ta3_d ta2_d ta1_d ta0_d tb4_d tb3_d tb2_d tb1_d tb0_d done_d]
-+ [short_r ta4_r ta3_r ta2_r ta1_r ta0_r tb4_r tb3_r tb2_r tb1_r tb0_r cal_done] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
+areal_short_r short_d null real_short_r to_real
+avolt_short_r real_short_r short_r to_supply
+areal_ta4_r ta4_d null real_ta4_r to_real
+avolt_ta4_r real_ta4_r ta4_r to_supply
+areal_ta3_r ta3_d null real_ta3_r to_real
+avolt_ta3_r real_ta3_r ta3_r to_supply
+areal_ta2_r ta2_d null real_ta2_r to_real
+avolt_ta2_r real_ta2_r ta2_r to_supply
+areal_ta1_r ta1_d null real_ta1_r to_real
+avolt_ta1_r real_ta1_r ta1_r to_supply
+areal_ta0_r ta0_d null real_ta0_r to_real
+avolt_ta0_r real_ta0_r ta0_r to_supply
+areal_tb4_r tb4_d null real_tb4_r to_real
+avolt_tb4_r real_tb4_r tb4_r to_supply
+areal_tb3_r tb3_d null real_tb3_r to_real
+avolt_tb3_r real_tb3_r tb3_r to_supply
+areal_tb2_r tb2_d null real_tb2_r to_real
+avolt_tb2_r real_tb2_r tb2_r to_supply
+areal_tb1_r tb1_d null real_tb1_r to_real
+avolt_tb1_r real_tb1_r tb1_r to_supply
+areal_tb0_r tb0_d null real_tb0_r to_real
+avolt_tb0_r real_tb0_r tb0_r to_supply
+areal_cal_done done_d null real_cal_done to_real
+avolt_cal_done real_cal_done cal_done to_supply
+.model to_real d_to_real zero=0 one=1 delay=10p
+.model to_supply real_to_v gain={vdd} transition_time=0.2n
 xgate short_r enable vss vss vdd vdd cal_short sky130_fd_sc_hd__and2_1
 xtrim_a0 ta0_r vss vss vdd vdd trim_a0 sky130_fd_sc_hd__buf_2
 xtrim_a1 ta1_r vss vss vdd vdd trim_a1 sky130_fd_sc_hd__buf_2
@@ -220,16 +311,45 @@ xtrim_b3 tb3_r vss vss vdd vdd trim_b3 sky130_fd_sc_hd__buf_2
 xtrim_b4 tb4_r vss vss vdd vdd trim_b4 sky130_fd_sc_hd__buf_2
 
 * probe levels as 0 to 1 V
-aprobe_out [la6 la5 la4 la3 la2 la1 la0 lb6 lb5 lb4 lb3 lb2 lb1 lb0 probe_done]
-+ [va6 va5 va4 va3 va2 va1 va0 vb6 vb5 vb4 vb3 vb2 vb1 vb0 vprobe_done] unit_levels
-.model unit_levels dac_bridge out_low=0 out_high=1 t_rise=0.2n t_fall=0.2n
+areal_va6 la6 null real_va6 to_real
+avolt_va6 real_va6 va6 to_unit
+areal_va5 la5 null real_va5 to_real
+avolt_va5 real_va5 va5 to_unit
+areal_va4 la4 null real_va4 to_real
+avolt_va4 real_va4 va4 to_unit
+areal_va3 la3 null real_va3 to_real
+avolt_va3 real_va3 va3 to_unit
+areal_va2 la2 null real_va2 to_real
+avolt_va2 real_va2 va2 to_unit
+areal_va1 la1 null real_va1 to_real
+avolt_va1 real_va1 va1 to_unit
+areal_va0 la0 null real_va0 to_real
+avolt_va0 real_va0 va0 to_unit
+areal_vb6 lb6 null real_vb6 to_real
+avolt_vb6 real_vb6 vb6 to_unit
+areal_vb5 lb5 null real_vb5 to_real
+avolt_vb5 real_vb5 vb5 to_unit
+areal_vb4 lb4 null real_vb4 to_real
+avolt_vb4 real_vb4 vb4 to_unit
+areal_vb3 lb3 null real_vb3 to_real
+avolt_vb3 real_vb3 vb3 to_unit
+areal_vb2 lb2 null real_vb2 to_real
+avolt_vb2 real_vb2 vb2 to_unit
+areal_vb1 lb1 null real_vb1 to_real
+avolt_vb1 real_vb1 vb1 to_unit
+areal_vb0 lb0 null real_vb0 to_real
+avolt_vb0 real_vb0 vb0 to_unit
+areal_vprobe_done probe_done null real_vprobe_done to_real
+avolt_vprobe_done real_vprobe_done vprobe_done to_unit
+.model to_unit real_to_v gain=1 transition_time=0.2n
 blevel_a level_a 0 v=(64*v(va6)+32*v(va5)+16*v(va4)+8*v(va3)+4*v(va2)+2*v(va1)+v(va0)+0.5)/128
 blevel_b level_b 0 v=(64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(vb1)+v(vb0)+0.5)/128
 
-.options klu
+* Device bypass and the 1 ns print step save CPU time as in the converter bench
+.options klu bypass=1
 .save chan fine_a16 fine_b16 level_a level_b cal_done cal_short trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vprobe_done
-.tran 0.5n {tstop}
+.tran 1n {tstop} uic
 
 * transitions in LSB, from the probe's last level (the middle of its last step)
 .meas tran level_a_before find v(level_a) at={read1}
@@ -252,6 +372,8 @@ blevel_b level_b 0 v=(64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(vb1)+v
 
 .control
 set num_threads=1
+* Keep the usual truncation tolerance, which ngspice otherwise lowers to 1 for the co-simulation
+set xtrtol=7
 run
 rusage time totiter traniter tranpoints
 quit

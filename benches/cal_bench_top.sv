@@ -16,7 +16,11 @@ module cal_bench_top (
     output logic       probe_done
 );
 
-    cal_ctrl logic_under_test (
+    // The probe has run the macro for 30 periods before this copy leaves reset, so its start-up wait
+    // is cut from 16 to 4 periods, which saves 12 periods of transistor simulation.
+    cal_ctrl #(
+        .WAIT_PERIODS(4)
+    ) logic_under_test (
         .clk(clk),
         .rst_n(rst_n),
         .fine_a16(fine_a16),

@@ -271,4 +271,6 @@ if $bracket = 2
   let threshold = ($lower + $upper)/2*1000
   echo offset_mv = $&threshold
 end
+* log the simulation cost
+rusage time totiter traniter tranpoints
 .endc

@@ -1,16 +1,6 @@
 Comparator noise estimate
 
-* Typical models for a run by hand from the project root (ngspice -b benches/comparator_noise.sp)
-* A sign-off run drops these lines and loads its own corner.
-.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include build/netlist/comparator.spice
-.param vdd=1.8
+.include ../build/netlist/comparator.spice
 
 * Bias of the first stage, set from the transient below
 .param hold=1.2 common=0.8 choke=1n
@@ -150,5 +140,7 @@ echo reset_noise_uv_rms = $&sampled
 * Add the two as independent differential noise
 let total = sqrt($stage^2 + sampled^2)
 echo noise_uv_rms = $&total
+* log the simulation cost
+rusage time totiter traniter tranpoints
 .endc
 .end

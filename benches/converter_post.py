@@ -36,6 +36,22 @@ def read_codes(folder):
     return adc.output_codes(coarse, fine), coarse, fine, channel, given
 
 
+def bank_errors(folder, given):
+    """Samples whose banks do not select exactly one segment: bank A is on while B samples, and the other way."""
+    period, first_rise, vdd = given["bench_period"], given["bench_first_rise"], given["bench_vdd"]
+    periods = int(given["bench_first_period"]) + np.arange(int(given["bench_samples"]))
+    names = {channel: [f"xdut.xfine_{channel}.sel{segment}" for segment in range(16)] for channel in "ab"}
+    columns = spice_data.table(folder / "banks.dat", ["time", "xdut.a_ref", "xdut.b_ref"] + names["a"] + names["b"])
+    instants = first_rise + (periods + 0.5) * period
+    errors = 0
+    for channel in "ab":
+        on = spice_data.sample(columns["time"], columns[f"xdut.{channel}_ref"], instants) > vdd / 2
+        selects = adc.thermometer(np.column_stack([spice_data.sample(columns["time"], columns[name], instants)
+                                                   for name in names[channel]]), vdd / 2)
+        errors += adc.select_errors(on, selects)
+    return errors
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     codes, coarse, fine, channel, given = read_codes(folder)
@@ -52,6 +68,7 @@ def main():
     print(f"coarse_bubbles = {adc.bubbles(coarse)}")
     print(f"fine_bubbles = {adc.bubbles(fine)}")
     print(f"out_of_window = {adc.out_of_window(fine)}")
+    print(f"select_errors = {bank_errors(folder, given)}")
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
 
 

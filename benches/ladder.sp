@@ -1,6 +1,7 @@
 ladder taps against the ideal division
 .include build/netlist/ladder.spice
-.include build/netlist/select_bank.spice
+.include build/netlist/bank_select.spice
+.include build/netlist/bank_line.spice
 
 * drive supplies and references through their source resistance
 vsupply vdd 0 {vdd}
@@ -18,8 +19,18 @@ rzero zero 0 1k
 xladder vrefp vrefn vcm tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 0 ladder
 
 * load the taps with both banks, one of them on segment 8
-xbanka one one one one one one one one zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one one one one one one one vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 vrefp rpa0 rpa1 rpa2 rpa3 rpa4 rna0 rna1 rna2 rna3 rna4 vdd 0 select_bank
-xbankb one one one one one one one one zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one one one one one one zero vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 vrefp rpb0 rpb1 rpb2 rpb3 rpb4 rnb0 rnb1 rnb2 rnb3 rnb4 vdd 0 select_bank
+xselecta one one one one one one one one zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one one one one one one one sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selba0 selba1 selba2 selba3 selba4 selba5 selba6 selba7 selba8 selba9 selba10 selba11 selba12 selba13 selba14 selba15 vdd 0 bank_select
+xlinea0 sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selba0 selba1 selba2 selba3 selba4 selba5 selba6 selba7 selba8 selba9 selba10 selba11 selba12 selba13 selba14 selba15 vrefn tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 vrefp tap34 tap32 tap30 tap28 tap26 tap24 tap22 tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 rpa0 rna0 vdd 0 bank_line
+xlinea1 sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selba0 selba1 selba2 selba3 selba4 selba5 selba6 selba7 selba8 selba9 selba10 selba11 selba12 selba13 selba14 selba15 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap35 tap33 tap31 tap29 tap27 tap25 tap23 tap21 tap19 tap17 tap15 tap13 tap11 tap9 tap7 tap5 rpa1 rna1 vdd 0 bank_line
+xlinea2 sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selba0 selba1 selba2 selba3 selba4 selba5 selba6 selba7 selba8 selba9 selba10 selba11 selba12 selba13 selba14 selba15 tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap32 tap30 tap28 tap26 tap24 tap22 tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 tap4 rpa2 rna2 vdd 0 bank_line
+xlinea3 sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selba0 selba1 selba2 selba3 selba4 selba5 selba6 selba7 selba8 selba9 selba10 selba11 selba12 selba13 selba14 selba15 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap33 tap31 tap29 tap27 tap25 tap23 tap21 tap19 tap17 tap15 tap13 tap11 tap9 tap7 tap5 tap3 rpa3 rna3 vdd 0 bank_line
+xlinea4 sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 sela8 sela9 sela10 sela11 sela12 sela13 sela14 sela15 selba0 selba1 selba2 selba3 selba4 selba5 selba6 selba7 selba8 selba9 selba10 selba11 selba12 selba13 selba14 selba15 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap32 tap30 tap28 tap26 tap24 tap22 tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 tap4 tap2 rpa4 rna4 vdd 0 bank_line
+xselectb one one one one one one one one zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one one one one one one zero selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selbb0 selbb1 selbb2 selbb3 selbb4 selbb5 selbb6 selbb7 selbb8 selbb9 selbb10 selbb11 selbb12 selbb13 selbb14 selbb15 vdd 0 bank_select
+xlineb0 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selbb0 selbb1 selbb2 selbb3 selbb4 selbb5 selbb6 selbb7 selbb8 selbb9 selbb10 selbb11 selbb12 selbb13 selbb14 selbb15 vrefn tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 vrefp tap34 tap32 tap30 tap28 tap26 tap24 tap22 tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 rpb0 rnb0 vdd 0 bank_line
+xlineb1 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selbb0 selbb1 selbb2 selbb3 selbb4 selbb5 selbb6 selbb7 selbb8 selbb9 selbb10 selbb11 selbb12 selbb13 selbb14 selbb15 tap1 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap35 tap33 tap31 tap29 tap27 tap25 tap23 tap21 tap19 tap17 tap15 tap13 tap11 tap9 tap7 tap5 rpb1 rnb1 vdd 0 bank_line
+xlineb2 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selbb0 selbb1 selbb2 selbb3 selbb4 selbb5 selbb6 selbb7 selbb8 selbb9 selbb10 selbb11 selbb12 selbb13 selbb14 selbb15 tap2 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap32 tap30 tap28 tap26 tap24 tap22 tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 tap4 rpb2 rnb2 vdd 0 bank_line
+xlineb3 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selbb0 selbb1 selbb2 selbb3 selbb4 selbb5 selbb6 selbb7 selbb8 selbb9 selbb10 selbb11 selbb12 selbb13 selbb14 selbb15 tap3 tap5 tap7 tap9 tap11 tap13 tap15 tap17 tap19 tap21 tap23 tap25 tap27 tap29 tap31 tap33 tap33 tap31 tap29 tap27 tap25 tap23 tap21 tap19 tap17 tap15 tap13 tap11 tap9 tap7 tap5 tap3 rpb3 rnb3 vdd 0 bank_line
+xlineb4 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 selbb0 selbb1 selbb2 selbb3 selbb4 selbb5 selbb6 selbb7 selbb8 selbb9 selbb10 selbb11 selbb12 selbb13 selbb14 selbb15 tap4 tap6 tap8 tap10 tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap32 tap30 tap28 tap26 tap24 tap22 tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 tap4 tap2 rpb4 rnb4 vdd 0 bank_line
 
 .control
 set num_threads=1
@@ -68,5 +79,7 @@ echo "ladder_current_ua = $&ladder_current_ua"
 echo "ladder_power_uw = $&ladder_power_uw"
 echo "reference_drop_mv = $&drop_mv"
 echo "midpoint_current_ua = $&midpoint_current_ua"
+* log the simulation cost
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -144,5 +144,7 @@ if pair_margin_large < $pair_margin_reset
   let pair_vds_margin_mv = pair_margin_large * 1000
 end
 print tail_vds_margin_mv pair_vds_margin_mv large_in_mv
+* log the simulation cost
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -1,7 +1,8 @@
 reference switches, bootstrap switch and cal switch
 .include build/netlist/bootstrap_switch.spice
 .include build/netlist/cal_switch.spice
-.include build/netlist/select_bank.spice
+.include build/netlist/bank_select.spice
+.include build/netlist/bank_line.spice
 .include build/netlist/ladder.spice
 
 * step gmin the classic way, the dynamic stepping stalls on the idle bank
@@ -68,7 +69,12 @@ rens ens0 ens 100
 renbs enbs0 enbs 100
 
 * load line rp4 with a 180 fF sampling capacitor and its input switch
-xbank c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 enbank t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 rp0b rp1b rp2b rp3b rp4b rn0b rn1b rn2b rn3b rn4b vdd 0 select_bank
+xselect c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 cb0 cb1 cb2 cb3 cb4 cb5 cb6 cb7 cb8 cb9 cb10 cb11 cb12 cb13 cb14 enbank sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 vdd 0 bank_select
+xline0 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 t0 t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 t36 t34 t32 t30 t28 t26 t24 t22 t20 t18 t16 t14 t12 t10 t8 t6 rp0b rn0b vdd 0 bank_line
+xline1 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 t35 t33 t31 t29 t27 t25 t23 t21 t19 t17 t15 t13 t11 t9 t7 t5 rp1b rn1b vdd 0 bank_line
+xline2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 t2 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 t32 t34 t32 t30 t28 t26 t24 t22 t20 t18 t16 t14 t12 t10 t8 t6 t4 rp2b rn2b vdd 0 bank_line
+xline3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 t33 t33 t31 t29 t27 t25 t23 t21 t19 t17 t15 t13 t11 t9 t7 t5 t3 rp3b rn3b vdd 0 bank_line
+xline4 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 selb8 selb9 selb10 selb11 selb12 selb13 selb14 selb15 t4 t6 t8 t10 t12 t14 t16 t18 t20 t22 t24 t26 t28 t30 t32 t34 t32 t30 t28 t26 t24 t22 t20 t18 t16 t14 t12 t10 t8 t6 t4 t2 rp4b rn4b vdd 0 bank_line
 xcsrp4 plate rp4 sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 xbsrp4 track ens enbs rp4 vdd 0 bootstrap_switch
 
@@ -613,8 +619,8 @@ let tdisable = -1
 let tselfall = -1
 let tselbrise = -1
 meas tran tdisable when v(enbank)=$&halfvdd fall=1 from=30n to=40n
-meas tran tselfall when v(xbank.sel8)=$&halfvdd fall=1 from=30n to=40n
-meas tran tselbrise when v(xbank.selb8)=$&halfvdd rise=1 from=30n to=40n
+meas tran tselfall when v(sel8)=$&halfvdd fall=1 from=30n to=40n
+meas tran tselbrise when v(selb8)=$&halfvdd rise=1 from=30n to=40n
 if tdisable < 0 | tselfall < 0 | tselbrise < 0
   let failures = failures + 1
 end
@@ -1301,5 +1307,7 @@ else
   echo "cal_residue_cm_mv = $&cal_residue_cm_mv"
   echo "supply_v = $&vddval"
 end
+* log the simulation cost
+rusage time totiter traniter tranpoints
 .endc
 .end

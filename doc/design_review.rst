@@ -64,7 +64,8 @@ reading of the plan and the specification, and D1 onwards were found while desig
      - The converter run was estimated at 28 to 68 CPU minutes and the CI run over 60 minutes.
      - Blocks the CI budget
      - The cost was measured on 8 periods before the full run, and each bench logs its CPU time.
-     - Run logs of every bench (ngspice rusage).
+     - Run logs of every bench (ngspice rusage), and the table of CPU minutes for each bench
+       that CI prints after each sign-off run.
    * - R8
      - The SNDR of a 64-sample record depends on the sampling phase by up to 3.4 dB.
      - Degrades the sndr_typical margin
@@ -102,3 +103,35 @@ reading of the plan and the specification, and D1 onwards were found while desig
      - The model is to run the search through comparator 16 with its offset and noise over fixed
        seeds, and take the spur from the resulting channel offsets.
      - Not built yet (model).
+   * - D1
+     - The comparator needs 0.7 ns (tt) to 0.95 ns (ss) to decide, but the plan turned the next bank
+       on 0.6 ns after the coarse strobe and opened the strobed channel's bank 0.3 ns after its
+       strobe, so the bank could take a stale thermometer.
+     - Blocks every converter row at ss
+     - The clock generator turns a bank off 0.8 ns after the strobe, starts tracking at 1.7 ns
+       and turns the other bank on at 2.3 ns (tt), all from one delay chain, so the order scales
+       with the corner. The channel toggle is clocked inside the window in which both banks are
+       off, so the bank enables cannot glitch.
+     - Comparator bench reads the decision 1 ns after the strobe (row comparator_decision).
+       Converter bench at every corner (rows sndr_corners and bank_select).
+   * - D2
+     - The comparator's input-referred offset is 4.2 mV sigma and the measured gain to the
+       comparators is 10.5, so its offset at the converter input is about 0.085 LSB sigma, above
+       the 0.05 LSB the plan budgets for comparator 16 to stand for its channel.
+     - Degrades the half-rate spur after calibration
+     - Open. A larger input pair trades against the decision time (D1). The model is to take
+       the comparators' offsets and settle the budget against the half-rate spur (C2).
+     - Comparator bench with mismatch samples. Model not built yet.
+   * - D3
+     - The bootstrap switch's gate overshoots the supply on its edges by up to 0.11 V at
+       ff_cold (8.6 mV outside the edges).
+     - Minor, a stress margin
+     - Open. The edge peaks come from the coupling of en and enb at turn-on.
+     - Switch bench prints the gate-source and gate-drain voltages with and without the edges.
+   * - D4
+     - With only its ends driven, the ladder's middle taps recover from the reference lines'
+       charge through about 1.3 kohm with 0.76 pF on them, 6 to 7 ns at ss_cold.
+     - Degrades reference settling
+     - Tap 18 is tied to vcm through one more segment resistor. The differential thresholds
+       stay symmetric.
+     - Switch bench (row reference_settling) and ladder bench (row ladder_taps).

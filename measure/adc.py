@@ -119,3 +119,12 @@ def ideal_sndr_db(amplitude, phase, samples, cycles):
     n = np.arange(samples)
     differential = amplitude * np.sin(2 * math.pi * cycles * n / samples + phase)
     return sndr_db(ideal_codes(differential), cycles)
+
+
+def select_errors(bank_on, selects):
+    """Samples where a bank that is on has not exactly one select line high, or a bank that is off has any."""
+    bank_on = np.asarray(bank_on, dtype=bool)
+    high = np.asarray(selects, dtype=int).sum(axis=1)
+    if len(high) != len(bank_on):
+        raise ValueError(f"{len(bank_on)} bank states against {len(high)} rows of select lines")
+    return int(np.count_nonzero(np.where(bank_on, high != 1, high != 0)))

@@ -93,6 +93,14 @@ class Decode(unittest.TestCase):
         with self.assertRaises(ValueError):
             adc.output_codes([self.bits(3, 15)], [self.bits(9, 32)])
 
+    def test_select_errors(self):
+        one, two, none = [0, 1, 0, 0], [0, 1, 1, 0], [0, 0, 0, 0]
+        self.assertEqual(adc.select_errors([True, False], [one, none]), 0)
+        self.assertEqual(adc.select_errors([True, False], [two, one]), 2)
+        self.assertEqual(adc.select_errors([False, True], [one, none]), 2)
+        with self.assertRaises(ValueError):
+            adc.select_errors([True], [one, none])
+
     def test_bubbles(self):
         self.assertEqual(adc.bubbles([[1, 1, 0, 0], [1, 0, 1, 0], [0, 0, 0, 0]]), 1)
 
@@ -106,6 +114,7 @@ class PostScript(unittest.TestCase):
     """A record written as the deck writes it, with known codes, read back by the post script."""
 
     period, first_rise, first, vdd = 25e-9, 0.55e-9, 4, 1.8
+    doubled = -1
 
     def write(self, folder, codes, drop=None):
         samples = len(codes)
@@ -131,6 +140,19 @@ class PostScript(unittest.TestCase):
         header = "time " + " ".join(names)
         np.savetxt(folder / "converter.dat", rows, header=header, comments="")
 
+        # bank A on while B samples, each bank selecting segment 8 while on
+        bank_names = ["xdut.a_ref", "xdut.b_ref"] + [f"xdut.xfine_{c}.sel{k}" for c in "ab" for k in range(16)]
+        banks = {name: np.zeros_like(time) for name in bank_names}
+        for index in range(samples):
+            quarter = slice(int(round((self.first + index) * 4)), int(round((self.first + index) * 4)) + 4)
+            on = "a" if index % 2 else "b"
+            banks[f"xdut.{on}_ref"][quarter] = self.vdd
+            banks[f"xdut.xfine_{on}.sel{8 + (index == self.doubled)}"][quarter] = self.vdd
+            if index == self.doubled:
+                banks[f"xdut.xfine_{on}.sel8"][quarter] = self.vdd
+        rows = np.column_stack([time] + [banks[name] for name in bank_names])
+        np.savetxt(folder / "banks.dat", rows, header="time " + " ".join(bank_names), comments="")
+
     def test_known_codes_come_back(self):
         codes = adc.ideal_codes(0.53 * np.sin(ANGLE + 0.4)).astype(int)
         with tempfile.TemporaryDirectory() as name:
@@ -139,6 +161,16 @@ class PostScript(unittest.TestCase):
             found, coarse, fine, channel, _ = converter_post.read_codes(folder)
         np.testing.assert_array_equal(found, codes)
         np.testing.assert_array_equal(channel, N % 2 == 1)
+
+    def test_bank_selection(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            self.write(folder, np.full(SAMPLES, 128))
+            given = converter_post.read_codes(folder)[4]
+            self.assertEqual(converter_post.bank_errors(folder, given), 0)
+            self.doubled = 5
+            self.write(folder, np.full(SAMPLES, 128))
+            self.assertEqual(converter_post.bank_errors(folder, given), 1)
 
     def test_missing_parameter_fails(self):
         with tempfile.TemporaryDirectory() as name:
