@@ -49,11 +49,74 @@ the rising edge that follows its sample, and its fine bits half a period after t
 
 ## Results
 
-Every figure names the run that made it and whether it comes from the schematic or the model. Nothing is
-extracted from a layout yet.
+Every figure below comes from one run, `signoff run signoff/needle_interp.toml` in `.ci/run` on a clean
+clone of commit 334e521 (2026-12-20), and every one is from the schematic: no block is drawn and
+extracted yet, and the real-number model is not built yet. The corners are tt (1.8 V, 27 C), ss_cold and
+ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C and
+85 C, resistors and capacitors low).
 
-| Row | Limit | Figure | Source |
+### Whole converter
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 49.53 | 45.96 | 43.64 | 49.15 | 48.74 |
+| SNDR of an ideal quantizer at the fitted phase (dB) | | 49.51 | 48.77 | 49.51 | 49.18 | 48.56 |
+| SFDR (dB) | | 60.0 | 49.9 | 50.7 | 59.4 | 57.9 |
+| Half-rate spur at trim codes 16 and 16 (dBc) | | -68.2 | -60.5 | -60.7 | -74.2 | -64.6 |
+| Fitted amplitude (LSB, 114.1 at the source) | | 113.8 | 117.6 | 119.4 | 113.4 | 113.0 |
+| Power, supply and reference pins (mW) | 8 at tt | 6.01 | 4.25 | 5.10 | 7.06 | 8.60 |
+| Samples with a bank not selecting exactly one segment | 0 | 0 | 0 | 0 | 0 | 0 |
+| Bubbles in the coarse and fine thermometers | | 0 | 0 | 0 | 0 | 0 |
+
+At 50 MS/s and tt the SNDR is 47.15 dB (stretch row, at least 42 dB), against 48.91 dB for an ideal
+quantizer. The slow corners gain 3 to 5 % and show odd harmonics that tt and ff do not, which is why
+their SNDR lies 2.8 and 5.9 dB under the ideal quantizer's.
+
+### Calibration, five mismatch seeds at tt
+
+The calibration logic runs as RTL with a full-scale sine at the pins, on the midscale paths of both
+fine channels. Offsets are the midscale transitions in LSB, read by the bench's probe to 1/32 LSB.
+
+| Seed | A before | B before | Mismatch before | Trim A | Trim B | A after | B after | Mismatch after (limit 0.35) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | -0.078 | 0.047 | 0.125 | 16 | 15 | -0.047 | -0.172 | 0.125 |
+| 2 | 0.297 | 0.016 | 0.281 | 14 | 15 | -0.141 | -0.203 | 0.063 |
+| 3 | -0.047 | 0.297 | 0.344 | 16 | 14 | -0.078 | -0.141 | 0.063 |
+| 4 | 0.078 | 0.141 | 0.063 | 15 | 15 | -0.172 | -0.078 | 0.094 |
+| 5 | 0.141 | 0.141 | 0.000 | 15 | 15 | -0.078 | -0.078 | 0.000 |
+
+### Blocks
+
+| Row | Limit | Worst | Where | Range over the corners |
+|---|---|---|---|---|
+| Trim step (LSB) | at most 0.25 | 0.239 | ss_cold | 0.2388 to 0.2390 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.698 | ff_cold | 3.698 to 3.699 |
+| Interpolated zero-crossing error (LSB, schematic; the specification asks for the extracted core) | at most 0.25 | 0.097 | ss_hot | 0.093 at ss_cold |
+| Bias start-up after a 10 us supply ramp (us) | at most 2 | 0 | every corner | settled before the ramp ends |
+| Latch flips in 20 ns of comparator reset | 0 | 0 | every corner | |
+| Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | every corner | |
+| Mid-rail switch on-resistance, 0.5 to 1.25 V (kohm) | at most 5 | 1.27 | ss_hot | 0.51 to 1.27 |
+| Reference line settling to 0.1 LSB (ns) | at most 5 | 3.54 | ss_hot | 1.31 to 3.54 |
+| Ladder tap error (LSB) | at most 0.05 | 0.0009 | ff_hot | |
+| Preamp gain into its interpolation load | 3 to 4.5 | 3.41 | ss_cold | 3.41 to 3.64 |
+| Coarse against fine sampling instant (ns) | at most 0.1 | 0.067 | ss_cold | 0.058 at tt |
+| Comparator input noise, estimate from .noise (uV rms) | | 614 | ff_hot | 400 to 614 |
+
+### Simulation cost
+
+CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log. The whole CI run took
+177 CPU minutes and 27 minutes of wall time.
+
+| Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
+| converter | 5 corners | 100.3 | 26.7 (ff_cold) |
+| converter50 | tt | 17.0 | 17.0 |
+| cal | 5 seeds at tt | 39.6 | 9.4 |
+| trim | 5 corners | 6.1 | 4.0 (ss_cold) |
+| switches | 5 corners | 4.9 | 1.1 |
+| sampling | tt, ss_cold | 3.8 | 1.9 |
+| core | ss_cold, ss_hot | 1.5 | 0.8 |
+| comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.3 | |
 
 ## Tools
 
