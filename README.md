@@ -105,7 +105,9 @@ fine channels. Offsets are the midscale transitions in LSB, read by the bench's 
 ### Simulation cost
 
 CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log. The whole CI run took
-177 CPU minutes and 27 minutes of wall time.
+177 CPU minutes and 27 minutes of wall time. A second CI run, of commit 0bd4dd7, gave every figure
+above unchanged in 159 CPU minutes and 24 minutes of wall time, so the CPU time of a run varies by about
+10 % with the load of the machine.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
