@@ -70,8 +70,8 @@ edge for each clock edge.
 Converter and calibration runs over the CI budget
 -------------------------------------------------
 
-At 23 CPU minutes for a converter corner and 14 for a calibration seed, the CI run needed about
-240 CPU minutes, against 200.
+At 23 CPU minutes for a converter corner and 14 for a calibration seed (one run of each at tt), a CI
+run would have needed about 240 CPU minutes by extrapolation, against 200.
 
 Cause: three quarters of each run's time is spent evaluating transistors, most of which sit still
 for most of a period, and the print step of 0.5 ns capped the time step in the quiet phases.

@@ -139,8 +139,9 @@ Run the project's tests:
     make test
 
 `make corners` repeats the converter at every corner and runs the calibration with mismatch seeds, and
-`make cal` runs the start-up calibration on transistors. `make core` and `make datasheet` are not built yet
-and say so.
+records both tables, failures too. `make cal` runs the start-up calibration on transistors and then fails
+with a message, because its part on the real-number model is not built yet. `make core` and
+`make datasheet` are not built yet and say so.
 
 ## Layout of the repository
 
