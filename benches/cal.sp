@@ -132,12 +132,15 @@ cwa4n a4n vss 2f
 
 * Phases, in periods of 25 ns: the probe measures both transitions with the trims at midscale, the
 * calibration logic then runs with a full-scale sine at the pins, and the probe measures again. The
-* logic takes its wait of 4 periods (the bench's copy), five bits of 9 periods and one to finish.
-.param period=25n first_rise=0.55n edge=0.1n lsb={1.2/256}
-.param probe1={first_rise+3*period+5n} cal_start={first_rise+33*period+5n}
-.param probe2={first_rise+84*period+5n} tstop={first_rise+114*period}
-.param read1={first_rise+32*period} read2={tstop-0.5*period}
-.param fin=8.125e6 amplitude={0.6*pwr(10,-1/20)} span={4*lsb}
+* probe skips the first decision of each channel, which is stale, and takes seven bits of two periods.
+* The logic takes its wait of 2 periods (the bench's copy), five bits of 9 periods and one to finish,
+* and releases cal_short at cal_end. The second probe starts two periods earlier, while its skipped
+* decisions are still those of the short.
+.param period=25n edge=0.5n first_rise={0.5n+edge/2} lsb={1.2/256} read_delay=5n
+.param probe1={first_rise+2*period+10n} read1={first_rise+19.5*period}
+.param cal_start={first_rise+19*period+10n} cal_end={first_rise+67*period}
+.param probe2={cal_end-13n} tstop={first_rise+83*period} read2={tstop-1n}
+.param fin=8.125e6 amplitude=0.6 span={4*lsb} cycles=9
 
 * supply, references and common mode from the bench; the supply ramps up from zero, so that the run starts
 * from a known state with no operating point (one with the latches and the co-simulation did not converge)
@@ -150,26 +153,43 @@ rrefn vrefn_s vrefn 2
 vcm vcm_s 0 0.9
 rcm vcm_s vcm 2
 
-* clock through 50 ohm, macro reset, calibration logic reset
+* Clock through 50 ohm, macro reset, calibration logic reset. The clock generator sharpens the 0.5 ns
+* edges; edges of 0.1 ns took 5 % more Newton iterations.
 vclk clk_s 0 pulse(0 {vdd} 0.5n {edge} {edge} {period/2-edge} {period})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {2.2*period} 0 {2.2*period+edge} {vdd})
 rrst rst_s rst_n 50
 vrstcal rstcal 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd})
-vstart start 0 pwl(0 0 {probe1} 0 {probe1+edge} 1 {probe2-period} 1 {probe2-period+edge} 0 {probe2} 0 {probe2+edge} 1)
 venable enable 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd})
 
-* pins through 50 ohm: the sine during calibration, the probe's level for the sampling channel otherwise.
-* Windows and the blend between the channels' levels are continuous, because a hard switch on a node
-* voltage flips between Newton iterations.
-bwindow window 0 v=min(1, max(0, (time-{cal_start})/1n))*min(1, max(0, ({probe2-period}-time)/1n))
-bblend blend 0 v=min(1, max(0, (v(chan)-0.4*{vdd})/(0.2*{vdd})))
+* probe start
+vstart start 0 pwl(0 0 {probe1} 0 {probe1+edge} 1 {probe2-2n} 1 {probe2-2n+edge} 0 {probe2} 0 {probe2+edge} 1)
+
+* Pins through 50 ohm: a full-scale sine (0.6 V differential peak, 0 dBFS) while cal_short is high, faded
+* out in the last nanosecond before the logic releases it, and the probe's level for the sampling channel
+* otherwise. Windows and the blend between the channels' levels are continuous, because a hard switch on a
+* node voltage flips between Newton iterations. The blend follows a copy of chan slowed to 1 ns, so that
+* the pins move after the clock edges and not with them, long before the sampling instant at clk fall.
+bwindow window 0 v=min(1, max(0, (time-{cal_start+2n})/1n))*min(1, max(0, ({cal_end}-time)/1n))
+echan chan_copy 0 chan 0 1
+rchan chan_copy chan_slow 1k
+cchan chan_slow 0 1p
+bblend blend 0 v=min(1, max(0, (v(chan_slow)-0.4*{vdd})/(0.2*{vdd})))
 bdiff diff 0 v=v(window)*{amplitude}*sin(2*pi*{fin}*time)
 + + (1-v(window))*{span}*(v(blend)*v(level_b) + (1-v(blend))*v(level_a) - 0.5)
 binp inp_s 0 v=0.9+0.5*v(diff)
 binn inn_s 0 v=0.9-0.5*v(diff)
 rinp inp_s inp 50
 rinn inn_s inn 50
+
+* what the search sees: the pins' difference, the inner lines' difference and common mode against vcm,
+* and the inner difference times the sine in phase and in quadrature, whose integrals over whole cycles
+* give the part of the inner difference that follows the sine
+bpin pin_diff 0 v=v(inp)-v(inn)
+binner inner_diff 0 v=abs(v(inp_i)-v(inn_i))
+binner_cm inner_cm 0 v=abs(0.5*(v(inp_i)+v(inn_i))-v(vcm))
+binner_i inner_i 0 v=(v(inp_i)-v(inn_i))*sin(2*pi*{fin}*time)
+binner_q inner_q 0 v=(v(inp_i)-v(inn_i))*cos(2*pi*{fin}*time)
 
 * coarse thermometer for segment 8, which a shorted or near-zero input selects
 vc0 c0 0 {vdd}
@@ -261,14 +281,17 @@ clb16 fine_b16 0 5f
 * calibration logic as RTL with the bench probe in one co-simulation, outputs to the macro through kit buffers.
 * Its outputs become voltages through d_to_real and real_to_v: a dac_bridge driving the buffers' gates
 * made ngspice take about 19 Newton iterations a time point.
-abridge_in [clk rstcal fine_a16 fine_b16] [clk_d rstcal_d fine_a16_d fine_b16_d] to_digital
+abridge_in [clk rstcal chan fine_a16 fine_b16] [clk_d rstcal_d chan_d fine_a16_d fine_b16_d] to_digital
 * The bridges have one threshold: between in_low and in_high an adc_bridge gives an unknown state, and
 * Verilog takes 0 to x and x to 1 as two rising edges, so a time point inside that band counted a clock
 * edge twice.
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 aprobe_in [start] [start_d] to_digital_probe
 .model to_digital_probe adc_bridge in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p
-acal [clk_d rstcal_d start_d fine_a16_d fine_b16_d]
+* the probe's read strobe, the clock delayed until the latches of the strobed channel have settled
+aread_in [clk] [read_d] to_digital_read
+.model to_digital_read adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay={read_delay} fall_delay={read_delay}
+acal [clk_d rstcal_d read_d chan_d start_d fine_a16_d fine_b16_d]
 + [short_d ta4_d ta3_d ta2_d ta1_d ta0_d tb4_d tb3_d tb2_d tb1_d tb0_d done_d
 + la6 la5 la4 la3 la2 la1 la0 lb6 lb5 lb4 lb3 lb2 lb1 lb0 probe_done] null cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_bench.vvp"]
@@ -310,7 +333,7 @@ xtrim_b2 tb2_r vss vss vdd vdd trim_b2 sky130_fd_sc_hd__buf_2
 xtrim_b3 tb3_r vss vss vdd vdd trim_b3 sky130_fd_sc_hd__buf_2
 xtrim_b4 tb4_r vss vss vdd vdd trim_b4 sky130_fd_sc_hd__buf_2
 
-* probe levels as 0 to 1 V
+* probe levels as 0 to 1 V, with 2 ns ramps that settle long before the sampling instant
 areal_va6 la6 null real_va6 to_real
 avolt_va6 real_va6 va6 to_unit
 areal_va5 la5 null real_va5 to_real
@@ -341,22 +364,25 @@ areal_vb0 lb0 null real_vb0 to_real
 avolt_vb0 real_vb0 vb0 to_unit
 areal_vprobe_done probe_done null real_vprobe_done to_real
 avolt_vprobe_done real_vprobe_done vprobe_done to_unit
-.model to_unit real_to_v gain=1 transition_time=0.2n
+.model to_unit real_to_v gain=1 transition_time=2n
 blevel_a level_a 0 v=(64*v(va6)+32*v(va5)+16*v(va4)+8*v(va3)+4*v(va2)+2*v(va1)+v(va0)+0.5)/128
 blevel_b level_b 0 v=(64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(vb1)+v(vb0)+0.5)/128
 
-* Device bypass and the 1 ns print step save CPU time as in the converter bench
+* Device bypass saves CPU time as in the converter bench. The edges set the time step, and the 2 ns print
+* step only caps it between them.
 .options klu bypass=1
 .save chan fine_a16 fine_b16 level_a level_b cal_done cal_short trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
-+ trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vprobe_done
-.tran 1n {tstop} uic
++ trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vprobe_done pin_diff inner_diff inner_cm inner_i inner_q vbn
+.tran 2n {tstop} uic
 
-* transitions in LSB, from the probe's last level (the middle of its last step)
+* transitions in LSB, from the probe's last level (the middle of its last step), read when its last bit,
+* set 20 ns earlier or more, has settled
 .meas tran level_a_before find v(level_a) at={read1}
 .meas tran level_b_before find v(level_b) at={read1}
 .meas tran level_a_after find v(level_a) at={read2}
 .meas tran level_b_after find v(level_b) at={read2}
 .meas tran probe_done_before find v(vprobe_done) at={read1}
+.meas tran probe_restarted find v(vprobe_done) at={probe2+period}
 .meas tran probe_done_after find v(vprobe_done) at={read2}
 .meas tran calibrated find v(cal_done) at={read2}
 .meas tran code_a0 find v(trim_a0) at={read2}
@@ -370,11 +396,35 @@ blevel_b level_b 0 v=(64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(vb1)+v
 .meas tran code_b3 find v(trim_b3) at={read2}
 .meas tran code_b4 find v(trim_b4) at={read2}
 
+* trim codes while the first probe reads, which must be midscale
+.meas tran first_code_a0 find v(trim_a0) at={read1}
+.meas tran first_code_a1 find v(trim_a1) at={read1}
+.meas tran first_code_a2 find v(trim_a2) at={read1}
+.meas tran first_code_a3 find v(trim_a3) at={read1}
+.meas tran first_code_a4 find v(trim_a4) at={read1}
+.meas tran first_code_b0 find v(trim_b0) at={read1}
+.meas tran first_code_b1 find v(trim_b1) at={read1}
+.meas tran first_code_b2 find v(trim_b2) at={read1}
+.meas tran first_code_b3 find v(trim_b3) at={read1}
+.meas tran first_code_b4 find v(trim_b4) at={read1}
+
+* the sine at the pins and what reaches the inner lines while the search runs
+.meas tran pin_diff_max max v(pin_diff) from={cal_start+period} to={cal_end}
+.meas tran inner_diff_max max v(inner_diff) from={cal_start+period} to={cal_end}
+.meas tran inner_cm_max max v(inner_cm) from={cal_start+period} to={cal_end}
+.meas tran inner_i_integral integ v(inner_i) from={cal_start+period} to={cal_start+period+cycles/fin}
+.meas tran inner_q_integral integ v(inner_q) from={cal_start+period} to={cal_start+period+cycles/fin}
+.meas tran sine_window param='cycles/fin'
+
+* bias at the first sample that the probe uses, against the end of the run, at the same phase
+.meas tran bias_first find v(vbn) at={first_rise+3.5*period}
+.meas tran bias_last find v(vbn) at={first_rise+82.5*period}
+
 .control
 set num_threads=1
 * Keep the usual truncation tolerance, which ngspice otherwise lowers to 1 for the co-simulation
 set xtrtol=7
 run
-rusage time totiter traniter tranpoints
+rusage all
 quit
 .endc

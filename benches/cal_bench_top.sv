@@ -4,6 +4,8 @@
 module cal_bench_top (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       read,
+    input  logic       chan,
     input  logic       start,
     input  logic       fine_a16,
     input  logic       fine_b16,
@@ -16,10 +18,10 @@ module cal_bench_top (
     output logic       probe_done
 );
 
-    // The probe has run the macro for 30 periods before this copy leaves reset, so its start-up wait
-    // is cut from 16 to 4 periods, which saves 12 periods of transistor simulation.
+    // The probe has run the macro for 20 periods before this copy leaves reset, so its start-up wait
+    // is cut from 16 to 2 periods, which saves 14 periods of transistor simulation.
     cal_ctrl #(
-        .WAIT_PERIODS(4)
+        .WAIT_PERIODS(2)
     ) logic_under_test (
         .clk(clk),
         .rst_n(rst_n),
@@ -32,7 +34,8 @@ module cal_bench_top (
     );
 
     offset_probe probe (
-        .clk(clk),
+        .read(read),
+        .chan(chan),
         .start(start),
         .fine_a16(fine_a16),
         .fine_b16(fine_b16),

@@ -114,6 +114,7 @@ let errors = 0
 let changes = 0
 let equal = 0
 let kickback = 0
+let differential = 0
 let residue = 0
 let decision = 0
 let decided = 0
@@ -173,6 +174,8 @@ while k < 6
     let kickback = kickback*(kickback ge peak) + peak*(peak gt kickback)
     let peak = vecmax(abs(v(inn) - v(inn)[i])*window)
     let kickback = kickback*(kickback ge peak) + peak*(peak gt kickback)
+    let peak = vecmax(abs((v(inp) - v(inn)) - (v(inp)[i] - v(inn)[i]))*window)
+    let differential = differential*(differential ge peak) + peak*(peak gt differential)
     let window = (time gt tstrobe) * (time lt tstrobe + high)
     if polarity > 0
       let mark = window * (v(q) gt half)
@@ -221,6 +224,8 @@ if strobes = 6
   echo hold_flips = $&flips
   let kick = kickback*1000
   echo kickback_mv = $&kick
+  let kick = differential*1000
+  echo kickback_differential_mv = $&kick
   let left = residue*1000
   echo reset_residue_mv = $&left
 end

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module offset_probe (
-    input  logic       clk,
+    input  logic       read,
+    input  logic       chan,
     input  logic       start,
     input  logic       fine_a16,
     input  logic       fine_b16,
@@ -11,41 +12,49 @@ module offset_probe (
     output logic       done
 );
 
-    // A level change reaches a conversion of each channel whose result can be read 3.5 periods later
-    localparam int READ_STEP = 3;
+    // The bench raises read a few ns after each clk rise. A channel is strobed at the rise of the period
+    // in which it samples again, so the decision read then comes from its previous sample, and a level
+    // set then reaches its next one: one bit of a channel every two periods.
+    logic [2:0] bit_a, bit_b;
+    logic primed_a, primed_b;
+    logic done_a, done_b;
 
-    logic [2:0] bit_index;
-    logic [2:0] step;
-    logic seen_a, seen_b;
-    logic running;
+    assign done = done_a & done_b;
 
-    always_ff @(negedge clk) begin
-        seen_a <= fine_a16;
-        seen_b <= fine_b16;
-    end
-
-    always_ff @(posedge clk or negedge start) begin
+    always_ff @(posedge read or negedge start) begin
         if (!start) begin
             level_a <= 7'b1000000;
             level_b <= 7'b1000000;
-            bit_index <= 3'd6;
-            step <= '0;
-            running <= 1'b1;
-            done <= 1'b0;
-        end else if (running) begin
-            step <= step + 3'd1;
-            if (step == 3'(READ_STEP)) begin
+            bit_a <= 3'd6;
+            bit_b <= 3'd6;
+            primed_a <= 1'b0;
+            primed_b <= 1'b0;
+            done_a <= 1'b0;
+            done_b <= 1'b0;
+        end else if (!chan) begin
+            // skip the first decision, whose sample was taken before start
+            if (!primed_a) begin
+                primed_a <= 1'b1;
+            end else if (!done_a) begin
                 // a channel that reads high at this level has its transition below it
-                level_a[bit_index] <= ~seen_a;
-                level_b[bit_index] <= ~seen_b;
-                step <= '0;
-                if (bit_index == 3'd0) begin
-                    running <= 1'b0;
-                    done <= 1'b1;
+                level_a[bit_a] <= ~fine_a16;
+                if (bit_a == 3'd0) begin
+                    done_a <= 1'b1;
                 end else begin
-                    level_a[bit_index - 3'd1] <= 1'b1;
-                    level_b[bit_index - 3'd1] <= 1'b1;
-                    bit_index <= bit_index - 3'd1;
+                    level_a[bit_a - 3'd1] <= 1'b1;
+                    bit_a <= bit_a - 3'd1;
+                end
+            end
+        end else begin
+            if (!primed_b) begin
+                primed_b <= 1'b1;
+            end else if (!done_b) begin
+                level_b[bit_b] <= ~fine_b16;
+                if (bit_b == 3'd0) begin
+                    done_b <= 1'b1;
+                end else begin
+                    level_b[bit_b - 3'd1] <= 1'b1;
+                    bit_b <= bit_b - 3'd1;
                 end
             end
         end

@@ -62,12 +62,12 @@ C {sky130_fd_pr/res_high_po.sym} 0 1440 0 0 {name=RBIASA W=0.5 L=26 model=res_hi
 C {lab_pin.sym} 0 1410 0 0 {name=l_RBIASA_p sig_type=std_logic lab=source}
 C {lab_pin.sym} 0 1470 0 0 {name=l_RBIASA_m sig_type=std_logic lab=half}
 C {lab_pin.sym} -20 1440 0 1 {name=l_RBIASA_b sig_type=std_logic lab=vss}
-T {W=0.5 L=26 five in parallel, the preamp load unit} 140 1420 0 0 0.25 0.25 {}
+T {W=0.5 L=26 five in parallel, the preamp load is the same strip at L=31} 140 1420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RBIASB W=0.5 L=26 model=res_high_po spiceprefix=X mult=5}
 C {lab_pin.sym} 0 1570 0 0 {name=l_RBIASB_p sig_type=std_logic lab=half}
 C {lab_pin.sym} 0 1630 0 0 {name=l_RBIASB_m sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1600 0 1 {name=l_RBIASB_b sig_type=std_logic lab=vss}
-T {W=0.5 L=26 five in parallel, R is 2/5 of the preamp load so gm R tracks} 140 1580 0 0 0.25 0.25 {}
+T {W=0.5 L=26 five in parallel, R is 2/5 of a 26 um strip so gm R tracks} 140 1580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MMIRC L=2 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l_MMIRC_d sig_type=std_logic lab=core}
 C {lab_pin.sym} 680 0 0 1 {name=l_MMIRC_g sig_type=std_logic lab=pgate}

@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=msample L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=msample L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_msample_d sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 1 {name=l_msample_g sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 30 0 0 {name=l_msample_s sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 0 0 0 {name=l_msample_b sig_type=std_logic lab=vss}
-T {W=8 L=0.15: 140 to 160 ohm at ss_cold, 195 to 225 ohm at ss_hot} 140 -20 0 0 0.25 0.25 {}
+T {W=4 L=0.15: 280 to 310 ohm at ss_cold, 390 to 440 ohm at ss_hot; W=8 released enough charge at the sampling edge to take 6 % off the held value at tt} 140 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=mtrack L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l_mtrack_d sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 160 0 1 {name=l_mtrack_g sig_type=std_logic lab=gate}
@@ -67,7 +67,7 @@ T {W=1: starts the boost} 840 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 800 0 0 {name=cboot model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 770 0 0 {name=l_cboot_c0 sig_type=std_logic lab=top}
 C {lab_pin.sym} 700 830 0 0 {name=l_cboot_c1 sig_type=std_logic lab=bottom}
-T {W=L=8: 133 fF, about 5 times the gate load} 840 780 0 0 0.25 0.25 {}
+T {W=L=8: 133 fF, about 6 times the gate load} 840 780 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p_a lab=a}
 C {ipin.sym} -400 -230 0 0 {name=p_en lab=en}
 C {ipin.sym} -400 -260 0 0 {name=p_enb lab=enb}

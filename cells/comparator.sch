@@ -34,18 +34,18 @@ C {lab_pin.sym} -20 640 0 1 {name=l_Mprechargen_g sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 610 0 0 {name=l_Mprechargen_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 640 0 0 {name=l_Mprechargen_b sig_type=std_logic lab=vdd}
 T {W=0.6: precharges in the reset phase, light drain load} 140 620 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Ccompp model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Ccompp model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l_Ccompp_c0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 0 830 0 0 {name=l_Ccompp_c1 sig_type=std_logic lab=inp}
-T {2.6 fF: returns common mode lost to kickback} 140 780 0 0 0.25 0.25 {}
+T {4.8 fF: returns the common mode lost to kickback, so 1 mV decides in 1 ns at ss with low capacitors} 140 780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 960 0 0 {name=Cneutralp model=cap_mim_m3_1 W=1.07 L=1.07 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 930 0 0 {name=l_Cneutralp_c0 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 0 990 0 0 {name=l_Cneutralp_c1 sig_type=std_logic lab=inp}
 T {3 fF: cancels the pair's gate-drain feedback} 140 940 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=Ccompn model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=Ccompn model=cap_mim_m3_1 W=1.4 L=1.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1090 0 0 {name=l_Ccompn_c0 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 0 1150 0 0 {name=l_Ccompn_c1 sig_type=std_logic lab=inn}
-T {2.6 fF: returns common mode lost to kickback} 140 1100 0 0 0.25 0.25 {}
+T {4.8 fF: returns the common mode lost to kickback, so 1 mV decides in 1 ns at ss with low capacitors} 140 1100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1280 0 0 {name=Cneutraln model=cap_mim_m3_1 W=1.07 L=1.07 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1250 0 0 {name=l_Cneutraln_c0 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 0 1310 0 0 {name=l_Cneutraln_c1 sig_type=std_logic lab=inn}

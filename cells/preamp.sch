@@ -46,16 +46,16 @@ C {lab_pin.sym} 680 320 0 1 {name=l_MLOADN_g sig_type=std_logic lab=mid}
 C {lab_pin.sym} 720 290 0 0 {name=l_MLOADN_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 320 0 0 {name=l_MLOADN_b sig_type=std_logic lab=vdd}
 T {W=8 L=1 low Vt, current source for the differential signal} 840 300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RLOADP W=0.5 L=26 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RLOADP W=0.5 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l_RLOADP_p sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1400 30 0 0 {name=l_RLOADP_m sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1380 0 0 1 {name=l_RLOADP_b sig_type=std_logic lab=vss}
-T {W=0.5 L=26 high poly, about 18 kohm, same unit as the bias resistor} 1540 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=RLOADN W=0.5 L=26 model=res_high_po spiceprefix=X mult=1}
+T {W=0.5 L=31 high poly, about 21 kohm, 31/26 of the bias resistor so gain tracks over corners} 1540 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=RLOADN W=0.5 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 130 0 0 {name=l_RLOADN_p sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1400 190 0 0 {name=l_RLOADN_m sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1380 160 0 1 {name=l_RLOADN_b sig_type=std_logic lab=vss}
-T {W=0.5 L=26 high poly, gain gm times R about 3.5} 1540 140 0 0 0.25 0.25 {}
+T {W=0.5 L=31 high poly, gain gm times R about 4.1 for the comparator offset budget} 1540 140 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -200 0 0 {name=p_inp lab=inp}
 C {ipin.sym} -400 -230 0 0 {name=p_inn lab=inn}
 C {ipin.sym} -400 -260 0 0 {name=p_rst lab=rst}

@@ -4,7 +4,10 @@ Design review
 The plan of needle-interp was reviewed before design work by reading and hand calculation. Each
 finding below names the case that fails, its severity, the fix or the reason for none, and the bench
 or run that covers it. R1 to R11 are the findings on the first plan, C1 and C2 come from a second
-reading of the plan and the specification, and D1 onwards were found while designing.
+reading of the plan and the specification, D1 onwards were found while designing, F1 to F5 come
+from a review of the first whole converter, and X1 onwards from the block benches at the crossed
+corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the passives at the
+end opposite to the transistors).
 
 .. list-table::
    :header-rows: 1
@@ -92,17 +95,20 @@ reading of the plan and the specification, and D1 onwards were found while desig
      - The calibration short cannot override a live 50 ohm source, so the trim search follows
        the input signal.
      - Blocks offset_mismatch_cal with a live source
-     - Series switches between the pins and the internal input lines open while cal_short is
-       high, and the internal lines are shorted to vcm.
-     - Calibration bench runs with a full-scale 8.125 MHz sine at the pins. Switch bench prints
-       the residue of the short against that sine.
+     - Already handled: series switches between the pins and the internal input lines open while
+       cal_short is high, and the internal lines are shorted to vcm (41 ohm at tt). The off switches
+       leak 0.5 nA at tt and 82 nA at ff, 1.98 V, 85 C.
+     - Calibration bench with a 0 dBFS 8.125 MHz sine at the pins through 50 ohm for the whole
+       search: the part of the internal line difference that follows the sine is below 1 uV, and
+       three seeds found the same trim codes as with a quiet source.
    * - C2
      - Comparator 16's offset is moved onto the whole channel, but neither the calibration row nor
        a model that assumes one step of residual counts it.
      - Degrades the half-rate spur
-     - The model is to run the search through comparator 16 with its offset and noise over fixed
-       seeds, and take the spur from the resulting channel offsets.
-     - Not built yet (model).
+     - Not built yet (model). The offset budget of the fine channels now counts comparator 16's
+       offset and the search residual against the spur, and the row comparator_offset measures
+       the offset through the drawn core (F2).
+     - Row comparator_offset. The model's search through comparator 16 is on the open-items list.
    * - D1
      - The comparator needs 0.7 ns (tt) to 0.95 ns (ss) to decide, but the plan turned the next bank
        on 0.6 ns after the coarse strobe and opened the strobed channel's bank 0.3 ns after its
@@ -119,9 +125,8 @@ reading of the plan and the specification, and D1 onwards were found while desig
        comparators is 10.5, so its offset at the converter input is about 0.085 LSB sigma, above
        the 0.05 LSB the plan budgets for comparator 16 to stand for its channel.
      - Degrades the half-rate spur after calibration
-     - Open. A larger input pair trades against the decision time (D1). The model is to take
-       the comparators' offsets and settle the budget against the half-rate spur (C2).
-     - Comparator bench with mismatch samples. Model not built yet.
+     - See F2.
+     - See F2.
    * - D3
      - The bootstrap switch's gate overshoots the supply on its edges by up to 0.11 V at
        ff_cold (8.6 mV outside the edges).
@@ -135,3 +140,72 @@ reading of the plan and the specification, and D1 onwards were found while desig
      - Tap 18 is tied to vcm through one more segment resistor. The differential thresholds
        stay symmetric.
      - Switch bench (row reference_settling) and ladder bench (row ladder_taps).
+   * - F1
+     - At ss_cold and ss_hot the converter gains 3 to 4.6 % and makes odd harmonics, 2.8 and 5.9 dB
+       under an ideal quantizer. Stage 2 stores stage 1 0.6 ns after the sampling edge, before
+       stage 1 has recovered from the track-start step of x(n) - x(n-2).
+     - Degrades sndr_corners (1.8 dB of margin at ss_hot)
+     - The stage-2, stage-3 and comparator input resets are held until the next clock rise plus
+       0.6 to 1.1 ns. The sampling device of the bootstrapped switch is 4 um instead of 8 um,
+       because its charge at the sampling edge showed once stage 1 settled.
+     - History bench at every corner (row conversion_history, 0.5 LSB). Converter at every corner.
+   * - F2
+     - Comparator 16's offset, about 0.09 LSB sigma at the channel input, adds to a search residual
+       of up to one step (0.239 LSB) in the channel difference, against 0.287 LSB for -55 dBc.
+     - Blocks the half-rate spur
+     - The offset budget of the fine channels sets 0.058 LSB sigma, and it needs a search that
+       leaves half a step. The preamp loads are 31 um instead of 26 um, which raises the gain to the
+       comparators from 10.6 to 16.3 on the schematic and to 12 to 13 on the drawn core. Open: the
+       half-step trim bit is not built, and the offset through the drawn core misses the budget.
+     - Row comparator_offset (sigma over 5 seeds at ss_cold and ss_hot, drawn core). Both open
+       parts are on the open-items list with their figures.
+   * - F3
+     - A calibration seed took 41 CPU minutes (126 periods), and no seed finished inside the
+       bench's 10 minutes.
+     - Blocks the CI budget
+     - Device bypass, a 1 ns print step, single-threshold bridges, a probe that reads each channel
+       5 ns after its strobe, and 2 waiting periods in the bench's copy of the logic: 83 periods
+       and about 69,000 Newton iterations a seed.
+     - CPU time of every cal seed in the CI log (bench limit 15 minutes).
+   * - F4
+     - The figure before calibration read 1.0156 LSB on both channels of both seeds and did not
+       agree with the one after it through the trim codes found.
+     - Hides the raw mismatch
+     - The bridges give the logic one edge for each clock edge, the probe starts after the channels
+       have settled (a second probe 17 periods later reads the same levels), and the post script
+       fails a seed whose before and after figures disagree through the trim step by more than
+       0.125 LSB.
+     - Calibration bench, every seed, with the trim codes and both figures in its log.
+   * - F5
+     - The comparator bench printed only the single-ended kickback (270 to 330 mV, mostly common
+       mode), which says little about the error that reaches the interpolation network.
+     - Minor
+     - The bench prints the differential part next to it: 1.8 to 6.3 mV at the pins after a 1 mV
+       decision on the schematic.
+     - Comparator bench at every corner.
+   * - X1
+     - At ss with low capacitors a 1 mV decision took 1.027 ns, past the 1 ns at which the bench
+       reads it, so two decisions were wrong.
+     - Blocks comparator_decision at a crossing
+     - The clock feed-through capacitors on the comparator inputs are 4.8 fF instead of 2.6 fF.
+     - Comparator bench at the crossed corners (make crossed).
+   * - X2
+     - At ss with low capacitors the comparator offset through the schematic midscale path reached
+       0.079 LSB sigma (6 seeds), above the budget, because the gain to the comparators falls with
+       the MIM capacitance.
+     - Degrades the half-rate spur at a crossing
+     - Open, with F2.
+     - Row comparator_offset at the locked slow corners only.
+   * - X3
+     - The preamp gain reaches 4.49 at ff, 1.98 V, -40 C with high resistors, against 4.5.
+     - Minor
+     - None: the gain follows the ratio of the load to the bias resistor, and the row holds.
+     - Preamp bench at the crossed corners.
+
+   * - X4
+     - The coarse flash and a fine channel sample 0.117 ns apart at ss, 1.62 V, -40 C with low
+       resistors and capacitors, and 0.149 ns apart at ff, 1.98 V, 85 C with high ones, against
+       0.1 ns. About 1 LSB of a full-scale 8 MHz sine then separates the coarse and fine samples.
+     - Degrades every converter row at a crossing
+     - Open, on the open-items list.
+     - Sampling bench at the crossed corners (make crossed).
