@@ -8,6 +8,10 @@ reference switches, bootstrap switch and cal switch
 * step gmin the classic way, the dynamic stepping stalls on the idle bank
 .options gminsteps=10
 
+* A 1 Tohm shunt on every node gives the bootstrap switches' boosted gates a DC path: without it an
+* operating point at ff_cold fell back to a pseudo-transient that did not finish within the time-out.
+.options rshunt=1e12
+
 * drive supplies, references and the far plates of the sampling capacitors
 vsupply vdd 0 {vdd}
 vcmsrc cmsrc 0 0.9

@@ -191,3 +191,17 @@ gates at the capacitor side of the cell, and the output tracks are 3 um apart an
 shields. An input now carries 5 to 7 fF in all, about 2.4 fF of it the fringe from each capacitor's
 top plate to its own bottom plate, and the first output 32 fF instead of 41 fF. With the 31 um preamp
 loads the extracted gain is 12.05 and 12.95 and the error 0.163 and 0.199 LSB.
+
+Switch bench stalled at ff_cold
+-------------------------------
+
+With the 4 um sampling device, the switch bench at ff_cold did not finish within its time-out. Its
+operating points failed gmin and source stepping, and one of the pseudo-transients that ngspice then
+runs in their place never converged.
+
+Cause: the boosted gates of the bootstrap switches have no DC path while the switches are idle, so
+the operating point is ill-defined.
+
+Fix: the bench sets ``rshunt=1e12``, a 1 Tohm shunt on every node, which gives those gates a DC path
+and changes the measured on-resistance and leakage by far less than their printed digits. The bench
+at ff_cold now finishes in 1.6 CPU minutes.

@@ -8,6 +8,12 @@ while the input is sampled, and the fine thresholds between reference taps come 
 interpolation (5 to 9 to 17 to 33). At power-up a calibration trims the two fine channels to the same
 midscale transition, so that no spur sits at half the sample rate.
 
+One fine channel's preamps and interpolation array (the block `interp_core`) are drawn in Magic by
+`layout/interp_core.tcl`. Every simulation of the macro uses that block as extracted from its layout, and
+the other blocks from their schematics with estimated wire loads.
+
+![Drawn interpolation core](doc/interp_core_layout.png)
+
 ```
             +---------------- coarse flash (15 units) ---------------+   coarse[14:0]
 inp, inn -->| bootstrapped switch, Cs, preamp, coupling, comparator   |---------+
@@ -122,11 +128,12 @@ above unchanged in 159 CPU minutes and 24 minutes of wall time, so the CPU time 
 
 ## Tools
 
-The project needs these tools on the path: ngspice 45, xschem, Icarus Verilog 13, Python 3 with numpy,
-tclsh, and the sign-off command `signoff`, with the SKY130 kit under `$PDK_ROOT`. `signoff run
-signoff/needle_interp.toml` judges every row of the specification; only its last line `SIGNOFF PASS` means
-signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending` with their
-reason.
+The project needs these tools on the path: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog 13,
+Python 3 with numpy, tclsh, and the sign-off command `signoff`, with the SKY130 kit under `$PDK_ROOT`. `signoff run
+signoff/needle_interp.toml` judges every row of the specification, and `signoff run signoff/interp_core.toml`
+the drawn core (DRC, LVS, extraction and its bench on the extracted netlist). Only the last line
+`SIGNOFF PASS` of a run means signed off. Rows and parts that are not met or not built yet are listed in
+`signoff/pending` with their reason and figures.
 
 ## Use
 
@@ -138,10 +145,17 @@ Run the project's tests:
 
     make test
 
-`make corners` repeats the converter at every corner and runs the calibration with mismatch seeds, and
-records both tables, failures too. `make cal` runs the start-up calibration on transistors and then fails
-with a message, because its part on the real-number model is not built yet. `make core` and
-`make datasheet` are not built yet and say so.
+Draw the interpolation core, check it with DRC and LVS, rerun its bench on the extracted netlist and
+print the zero-crossing error and the gain at ss_cold and ss_hot:
+
+    make core
+
+`make corners` runs the converter at every corner and the calibration on twenty fixed mismatch seeds,
+and writes every table and the end of every log to `build/signoff/corners.md`, failures too; it takes
+about 200 CPU minutes and was not run whole for the results above. `make crossed` runs the block
+benches once at the crossed corners and writes `doc/crossed_corners.md`. `make cal` runs the start-up
+calibration on transistors and then fails with a message, because its part on the real-number model
+is not built yet, and `make datasheet` is not built yet and says so.
 
 ## Layout of the repository
 
@@ -152,7 +166,8 @@ with a message, because its part on the real-number model is not built yet. `mak
 | `benches/` | ngspice decks and their post scripts |
 | `measure/` | measurement code (decoding, spectra, zero crossings, trim) |
 | `rtl/` | calibration logic |
-| `scripts/` | netlist generator for the regular levels |
-| `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review and design failure notes |
-| `tests/` | tests of the measurement code |
+| `layout/` | Magic script of the drawn interpolation core, and its picture |
+| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table |
+| `signoff/` | sign-off configurations (macro, drawn core, crossed corners), locked limits and open items |
+| `doc/` | design review, offset budget, crossed corners and design failure notes |
+| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
