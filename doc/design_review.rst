@@ -100,7 +100,7 @@ end opposite to the transistors).
        leak 0.5 nA at tt and 82 nA at ff, 1.98 V, 85 C.
      - Calibration bench with a 0 dBFS 8.125 MHz sine at the pins through 50 ohm for the whole
        search: the part of the internal line difference that follows the sine is below 1 uV, and
-       three seeds found the same trim codes as with a quiet source.
+       three seeds found the same trim codes as with a quiet source (runs outside CI).
    * - C2
      - Comparator 16's offset is moved onto the whole channel, but neither the calibration row nor
        a model that assumes one step of residual counts it.
@@ -156,7 +156,8 @@ end opposite to the transistors).
      - The offset budget of the fine channels sets 0.058 LSB sigma, and it needs a search that
        leaves half a step. The preamp loads are 31 um instead of 26 um, which raises the gain to the
        comparators from 10.6 to 16.3 on the schematic and to 12 to 13 on the drawn core. Open: the
-       half-step trim bit is not built, and the offset through the drawn core misses the budget.
+       half-step trim bit is not built, and the offset through the drawn core misses the budget
+       (0.087 LSB sigma at ss_cold).
      - Row comparator_offset (sigma over 5 seeds at ss_cold and ss_hot, drawn core). Both open
        parts are on the open-items list with their figures.
    * - F3
@@ -175,7 +176,8 @@ end opposite to the transistors).
        have settled (a second probe 17 periods later reads the same levels), and the post script
        fails a seed whose before and after figures disagree through the trim step by more than
        0.125 LSB.
-     - Calibration bench, every seed, with the trim codes and both figures in its log.
+     - Calibration bench, every seed, with the trim codes and both figures in its log. Seed 3
+       fails the check (channel B, one trim step) and is on the open-items list.
    * - F5
      - The comparator bench printed only the single-ended kickback (270 to 330 mV, mostly common
        mode), which says little about the error that reaches the interpolation network.

@@ -203,5 +203,5 @@ Cause: the boosted gates of the bootstrap switches have no DC path while the swi
 the operating point is ill-defined.
 
 Fix: the bench sets ``rshunt=1e12``, a 1 Tohm shunt on every node, which gives those gates a DC path
-and changes the measured on-resistance and leakage by far less than their printed digits. The bench
-at ff_cold now finishes in 1.6 CPU minutes.
+and draws about 1 pA at these voltages, against the 1 uA test currents of the on-resistance
+measurement. The bench at ff_cold now finishes in 1.6 CPU minutes.

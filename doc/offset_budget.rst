@@ -82,8 +82,8 @@ Three changes were tried, and the budget is still missed:
      - Gain to the comparators 12.05 and 12.95 on the extracted core at ss_cold and ss_hot, against
        5.2 and 6.1 for the first drawing. Kept.
 
-Through the drawn core the offset is 0.090 LSB sigma at ss_cold and 0.074 at ss_hot (five seeds
-each, the bench of row ``comparator_offset`` run at both corners before the sources were committed). The preamp gain row leaves no room above 4.5 (4.49 at ff,
+Through the drawn core the offset is 0.087 LSB sigma at ss_cold (row ``comparator_offset``, five
+seeds, CI run of commit 83adc39) and 0.074 at ss_hot (the same bench in a run outside CI). The preamp gain row leaves no room above 4.5 (4.49 at ff,
 1.98 V, -40 C with high resistors), so more gain has to come from less wiring on the preamp inputs
 or from larger coupling capacitors, both in the drawn core.
 

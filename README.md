@@ -55,75 +55,118 @@ the rising edge that follows its sample, and its fine bits half a period after t
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/needle_interp.toml` in `.ci/run` on a clean
-clone of commit 334e521 (2026-12-20), and every one is from the schematic: no block is drawn and
-extracted yet, and the real-number model is not built yet. The corners are tt (1.8 V, 27 C), ss_cold and
-ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C and
-85 C, resistors and capacitors low).
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 83adc39 (2026-12-20), unless a
+line says otherwise. The converter and block figures are from the schematics with the interpolation core
+extracted from its layout (tagged schematic + extracted core), the drawn core's own rows from the
+extracted core alone (extracted), and the rest from the schematics. The real-number model is not built
+yet, so no figure comes from it. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C
+and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C and 85 C, resistors and
+capacitors low).
 
-### Whole converter
+### Whole converter (schematic + extracted core)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 49.53 | 45.96 | 43.64 | 49.15 | 48.74 |
-| SNDR of an ideal quantizer at the fitted phase (dB) | | 49.51 | 48.77 | 49.51 | 49.18 | 48.56 |
-| SFDR (dB) | | 60.0 | 49.9 | 50.7 | 59.4 | 57.9 |
-| Half-rate spur at trim codes 16 and 16 (dBc) | | -68.2 | -60.5 | -60.7 | -74.2 | -64.6 |
-| Fitted amplitude (LSB, 114.1 at the source) | | 113.8 | 117.6 | 119.4 | 113.4 | 113.0 |
-| Power, supply and reference pins (mW) | 8 at tt | 6.01 | 4.25 | 5.10 | 7.06 | 8.60 |
+| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.53 | 47.80 | 48.48 | 47.86 | 47.54 |
+| SNDR of an ideal quantizer at the fitted phase (dB) | | 48.30 | 49.51 | 49.24 | 49.10 | 50.25 |
+| SFDR (dB) | | 58.1 | 53.7 | 56.9 | 58.3 | 55.0 |
+| Half-rate spur at trim codes 16 and 16 (dBc) | | -68.0 | -62.0 | below the noise | -74.0 | -74.1 |
+| Fitted amplitude (LSB, 114.1 at the source) | | 111.0 | 111.7 | 111.8 | 110.3 | 112.1 |
+| Power, supply and reference pins (mW) | 8 at tt | 6.03 | 4.27 | 5.12 | 7.04 | 8.65 |
 | Samples with a bank not selecting exactly one segment | 0 | 0 | 0 | 0 | 0 | 0 |
-| Bubbles in the coarse and fine thermometers | | 0 | 0 | 0 | 0 | 0 |
+| Bubbles in the coarse and fine thermometers, fine codes out of the window | | 0 | 0 | 0 | 0 | 0 |
 
-At 50 MS/s and tt the SNDR is 47.15 dB (stretch row, at least 42 dB), against 48.91 dB for an ideal
-quantizer. The slow corners gain 3 to 5 % and show odd harmonics that tt and ff do not, which is why
-their SNDR lies 2.8 and 5.9 dB under the ideal quantizer's.
+At 50 MS/s and tt the SNDR is 48.60 dB (stretch row, at least 42 dB), against 48.80 dB for an ideal
+quantizer, at 6.51 mW. The slow corners no longer gain or distort (design review F1): every corner lies
+within 1.7 dB of the ideal quantizer but ff_hot, which lies 2.7 dB under it. The fitted amplitude is 2 to
+3 % under the source at every corner, a linear gain of the sampling path.
 
-### Calibration, five mismatch seeds at tt
+### Calibration, five mismatch seeds at tt (schematic)
 
-The calibration logic runs as RTL with a full-scale sine at the pins, on the midscale paths of both
-fine channels. Offsets are the midscale transitions in LSB, read by the bench's probe to 1/32 LSB.
+The calibration logic runs as RTL with a full-scale sine (0 dBFS, 8.125 MHz, 50 ohm) at the pins for
+the whole search, on the midscale paths of both fine channels. Offsets are the midscale transitions in
+LSB, read by the bench's probe to 1/32 LSB before and after the search.
 
 | Seed | A before | B before | Mismatch before | Trim A | Trim B | A after | B after | Mismatch after (limit 0.35) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | -0.078 | 0.047 | 0.125 | 16 | 15 | -0.047 | -0.172 | 0.125 |
-| 2 | 0.297 | 0.016 | 0.281 | 14 | 15 | -0.141 | -0.203 | 0.063 |
-| 3 | -0.047 | 0.297 | 0.344 | 16 | 14 | -0.078 | -0.141 | 0.063 |
-| 4 | 0.078 | 0.141 | 0.063 | 15 | 15 | -0.172 | -0.078 | 0.094 |
-| 5 | 0.141 | 0.141 | 0.000 | 15 | 15 | -0.078 | -0.078 | 0.000 |
+| 1 | 0.016 | 0.078 | 0.063 | 15 | 15 | -0.234 | -0.109 | 0.125 |
+| 2 | 0.141 | -0.047 | 0.188 | 15 | 16 | -0.078 | -0.016 | 0.063 |
+| 3 | 0.078 | -0.016 | 0.094 | 15 | 15 | -0.172 | -0.016 | 0.156, not counted |
+| 4 | 0.047 | 0.078 | 0.031 | 15 | 15 | -0.203 | -0.172 | 0.031 |
+| 5 | -0.016 | -0.047 | 0.031 | 15 | 16 | -0.266 | -0.047 | 0.219 |
+
+Seed 3 fails the bench's own check that the figures before and after agree through the trim codes:
+channel B reads -0.016 LSB before, the search moves it one code down, and it still reads -0.016 LSB
+after, where -0.255 LSB was expected. The row `offset_mismatch_cal` is therefore on the open-items list
+although all five mismatches after calibration lie under 0.35 LSB. On every seed the offsets after
+calibration lie 0.02 to 0.27 LSB below zero, so the search sees the channels more positive than the
+probe does. The part of the internal input difference that follows the sine at the pins is 0.15 to
+0.52 uV. A seed takes 9.0 to 10.0 CPU minutes in this run, against the bench's 15.
+
+### Drawn interpolation core (extracted)
+
+| Figure | Limit | ss_cold | ss_hot |
+|---|---|---|---|
+| Interpolated zero-crossing error (LSB) | at most 0.25 | 0.180 | 0.190 |
+| Gain to the comparators, extracted | | 11.67 | 12.52 |
+| Gain to the comparators, schematic with wire estimates (a run outside CI, with the earlier comparator) | | 15.84 | 16.44 |
+| Magic DRC and KLayout DRC errors | 0 | 0 | |
+| LVS | match | match (515 devices, 83 ports) | |
+| Area (um2) | | 107,270 | |
+
+### Comparator offset (schematic + extracted core)
+
+| Figure | Budget | ss_cold |
+|---|---|---|
+| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.087 |
+
+The budget and the three changes tried are in the offset budget of the fine channels (`doc/`). The row
+is on the open-items list.
 
 ### Blocks
 
-| Row | Limit | Worst | Where | Range over the corners |
-|---|---|---|---|---|
-| Trim step (LSB) | at most 0.25 | 0.239 | ss_cold | 0.2388 to 0.2390 |
-| Trim range, smaller end (LSB) | at least 3.5 | 3.698 | ff_cold | 3.698 to 3.699 |
-| Interpolated zero-crossing error (LSB, schematic; the specification asks for the extracted core) | at most 0.25 | 0.097 | ss_hot | 0.093 at ss_cold |
-| Bias start-up after a 10 us supply ramp (us) | at most 2 | 0 | every corner | settled before the ramp ends |
-| Latch flips in 20 ns of comparator reset | 0 | 0 | every corner | |
-| Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | every corner | |
-| Mid-rail switch on-resistance, 0.5 to 1.25 V (kohm) | at most 5 | 1.27 | ss_hot | 0.51 to 1.27 |
-| Reference line settling to 0.1 LSB (ns) | at most 5 | 3.54 | ss_hot | 1.31 to 3.54 |
-| Ladder tap error (LSB) | at most 0.05 | 0.0009 | ff_hot | |
-| Preamp gain into its interpolation load | 3 to 4.5 | 3.41 | ss_cold | 3.41 to 3.64 |
-| Coarse against fine sampling instant (ns) | at most 0.1 | 0.067 | ss_cold | 0.058 at tt |
-| Comparator input noise, estimate from .noise (uV rms) | | 614 | ff_hot | 400 to 614 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Trim step (LSB) | at most 0.25 | 0.2390 | 0.2390 | 0.2388 | 0.2388 | 0.2389 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.699 | 3.699 | 3.698 | 3.697 | 3.698 |
+| Bias start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 |
+| Latch flips in 20 ns of comparator reset | 0 | 0 | 0 | 0 | 0 | 0 |
+| Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1 mV decision time (ps) | | 661 | 919 | 922 | 504 | 581 |
+| Kickback at the pins, single-ended and differential (mV) | | 337, 3.4 | 305, 2.1 | 334, 1.8 | 317, 6.3 | 351, 5.1 |
+| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.026 | 0.166 | 0.508 | | |
+| Mid-rail switch on-resistance, 0.5 to 1.25 V (kohm) | at most 5 | 0.82 | 0.99 | 1.27 | 0.51 | 0.76 |
+| Reference line settling to 0.1 LSB (ns) | at most 5 | 2.16 | 2.76 | 3.48 | 1.30 | 1.65 |
+| Ladder tap error (LSB) | at most 0.05 | 0.00001 | 0.00001 | 0.00007 | 0.00001 | 0.0009 |
+| Preamp gain into its interpolation load | 3 to 4.5 | 4.14 | 3.98 | 4.05 | 4.26 | 4.15 |
+| Coarse against fine sampling instant (ns) | at most 0.1 | 0.062 | 0.060 | | | |
+| Comparator input noise, estimate from .noise (uV rms) | | 550 | 437 | 612 | 426 | 644 |
+
+The crossed corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the
+passives opposite to the transistors) are in `doc/crossed_corners.md`, from a run of `make crossed` on the
+sources of commit cdfc0c1 before the switch bench's shunt was added. Every block row holds there but the
+coarse against fine sampling instant, 0.117 and 0.149 ns at two crossings, which is on the open-items
+list.
 
 ### Simulation cost
 
-CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log. The whole CI run took
-177 CPU minutes and 27 minutes of wall time. A second CI run, of commit 0bd4dd7, gave every figure
-above unchanged in 159 CPU minutes and 24 minutes of wall time, so the CPU time of a run varies by about
-10 % with the load of the machine.
+CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log, which leaves out the
+loading of the kit's models (7 to 12 s a run). The whole CI run took 266 CPU minutes and 42 minutes of
+wall time, over the 200 CPU minutes and well over the 30 minutes that CI aims at; this is on the
+open-items list. The converter corners alone took 152 CPU minutes, against 100 in the run of commit
+334e521 before the core was drawn and the resets were held longer.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| converter | 5 corners | 100.3 | 26.7 (ff_cold) |
-| converter50 | tt | 17.0 | 17.0 |
-| cal | 5 seeds at tt | 39.6 | 9.4 |
-| trim | 5 corners | 6.1 | 4.0 (ss_cold) |
-| switches | 5 corners | 4.9 | 1.1 |
-| sampling | tt, ss_cold | 3.8 | 1.9 |
-| core | ss_cold, ss_hot | 1.5 | 0.8 |
+| converter | 5 corners | 151.7 | 39.1 (ff_cold) |
+| cal | 5 seeds at tt | 47.7 | 10.0 |
+| converter50 | tt | 26.4 | 26.4 |
+| trim | 5 corners | 9.6 | 6.6 (ss_cold) |
+| switches | 5 corners | 6.9 | 1.6 (ff_cold) |
+| history | tt, ss_cold, ss_hot | 6.7 | 2.3 (ss_cold) |
+| comparator_offset | 5 seeds at ss_cold | 5.9 | 1.2 |
+| sampling | tt, ss_cold | 4.6 | 2.4 (ss_cold) |
+| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 4.1 | 1.2 |
 | comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.3 | |
 
 ## Tools
