@@ -8,13 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import spice_data  # noqa: E402
+from measure import adc, spice_data, trim  # noqa: E402
 
 # The probe's level spans plus and minus 2 LSB in 128 steps
 SPAN_LSB = 4.0
 STEPS = 128
-LSB_V = 1.2 / 256
-CODES = 32
+LSB_V = adc.LSB
+CODES = trim.CODES
 MID_CODE = 16
 # Shift per trim code from the trim bench (0.2388 to 0.2390 LSB at every corner); a higher code raises
 # the transition
@@ -71,14 +71,14 @@ def disagreement(found, step=TRIM_STEP_LSB):
     the trim step from midscale to the channel's code."""
     worst = 0.0
     for channel in "ab":
-        trim = found[f"trim_{channel}"]
-        if not isinstance(trim, int) or not 0 <= trim < CODES:
-            raise ValueError(f"trim code {trim!r} of channel {channel.upper()} is not a code from 0 to {CODES - 1}")
+        setting = found[f"trim_{channel}"]
+        if not isinstance(setting, int) or not 0 <= setting < CODES:
+            raise ValueError(f"trim code {setting!r} of channel {channel.upper()} is not a code from 0 to {CODES - 1}")
         before = found[f"offset_{channel}_before_lsb"]
         after = found[f"offset_{channel}_after_lsb"]
         if not (math.isfinite(before) and math.isfinite(after)):
             raise ValueError(f"an offset of channel {channel.upper()} is not a number")
-        worst = max(worst, abs(after - (before + (trim - MID_CODE) * step)))
+        worst = max(worst, abs(after - (before + (setting - MID_CODE) * step)))
     return worst
 
 
