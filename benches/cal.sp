@@ -17,7 +17,7 @@ xline2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13
 + tap12 tap14 tap16 tap18 tap20 tap22 tap24 tap26 tap28 tap30 tap32 tap34 tap32 tap30 tap28 tap26 tap24 tap22
 + tap20 tap18 tap16 tap14 tap12 tap10 tap8 tap6 tap4 rp2 rn2 vdd vss bank_line
 xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 vdd vss trim_plates
-xunit2 inp inn rp2 rn2 samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 g2p g2n vdd vss fine_unit
+xunit2 inp inn rp2 rn2 samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 g2p g2n rst1 vcm vdd vss fine_unit
 xs1 g2n g2p rst1 vcm vbn s1p s1n vdd vss preamp
 * the other units' trim slices on the plate lines
 xtrim0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet trim_slice

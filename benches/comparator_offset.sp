@@ -7,7 +7,7 @@
 * the comparators are strobed. Bisection over x finds the level at which comparator 16 changes its
 * decision, which is the offset that the start-up search nulls, through the core as drawn.
 .param lsb={1.2/256}
-.param edge=0.1n level_on=8n strobe_on=22n read=24n
+.param edge=0.1n level_on=20.5n strobe_on=34.5n read=36.5n
 
 * supply, common mode and bias
 vdd vdd 0 {vdd}
@@ -18,11 +18,13 @@ vtap tap18 0 0.9
 xbias vbn vdd vss bias_gm
 cwvbn vbn vss 150f
 
-* resets and strobe
+* Resets and strobe as in the clock generator: the stage-1 reset opens at the sampling edge (6 ns here),
+* the stage-2, stage-3 and comparator input resets half a period later at the next rise plus 0.6, 0.9 and
+* 1.1 ns, the bank follows 0.9 ns after the last, and the strobe 14 ns after the bank.
 vrst1 rst1 0 pwl(0 {vdd} 6.0n {vdd} {6.0n+edge} 0)
-vrst2 rst2 0 pwl(0 {vdd} 6.6n {vdd} {6.6n+edge} 0)
-vrst3 rst3 0 pwl(0 {vdd} 6.8n {vdd} {6.8n+edge} 0)
-vrstc rstc 0 pwl(0 {vdd} 7.1n {vdd} {7.1n+edge} 0)
+vrst2 rst2 0 pwl(0 {vdd} 19.1n {vdd} {19.1n+edge} 0)
+vrst3 rst3 0 pwl(0 {vdd} 19.4n {vdd} {19.4n+edge} 0)
+vrstc rstc 0 pwl(0 {vdd} 19.6n {vdd} {19.6n+edge} 0)
 vstrobe strobe 0 pwl(0 0 {strobe_on} 0 {strobe_on+edge} {vdd})
 vstrobeb strobeb 0 pwl(0 {vdd} {strobe_on} {vdd} {strobe_on+edge} 0)
 
@@ -34,31 +36,31 @@ bp0 bp0_s 0 v=0.9-0.5*{lsb}*(16+v(x)-0)*v(window)
 bn0 bn0_s 0 v=0.9+0.5*{lsb}*(16+v(x)-0)*v(window)
 rbp0 bp0_s rp0 2k
 rbn0 bn0_s rn0 2k
-xunit0 vcm vcm rp0 rn0 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp0 gn0 vdd vss
+xunit0 vcm vcm rp0 rn0 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp0 gn0 rst1 vcm vdd vss
 + fine_unit
 bp1 bp1_s 0 v=0.9-0.5*{lsb}*(16+v(x)-8)*v(window)
 bn1 bn1_s 0 v=0.9+0.5*{lsb}*(16+v(x)-8)*v(window)
 rbp1 bp1_s rp1 2k
 rbn1 bn1_s rn1 2k
-xunit1 vcm vcm rp1 rn1 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp1 gn1 vdd vss
+xunit1 vcm vcm rp1 rn1 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp1 gn1 rst1 vcm vdd vss
 + fine_unit
 bp2 bp2_s 0 v=0.9-0.5*{lsb}*(16+v(x)-16)*v(window)
 bn2 bn2_s 0 v=0.9+0.5*{lsb}*(16+v(x)-16)*v(window)
 rbp2 bp2_s rp2 2k
 rbn2 bn2_s rn2 2k
-xunit2 vcm vcm rp2 rn2 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp2 gn2 vdd vss
+xunit2 vcm vcm rp2 rn2 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp2 gn2 rst1 vcm vdd vss
 + fine_unit
 bp3 bp3_s 0 v=0.9-0.5*{lsb}*(16+v(x)-24)*v(window)
 bn3 bn3_s 0 v=0.9+0.5*{lsb}*(16+v(x)-24)*v(window)
 rbp3 bp3_s rp3 2k
 rbn3 bn3_s rn3 2k
-xunit3 vcm vcm rp3 rn3 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp3 gn3 vdd vss
+xunit3 vcm vcm rp3 rn3 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp3 gn3 rst1 vcm vdd vss
 + fine_unit
 bp4 bp4_s 0 v=0.9-0.5*{lsb}*(16+v(x)-32)*v(window)
 bn4 bn4_s 0 v=0.9+0.5*{lsb}*(16+v(x)-32)*v(window)
 rbp4 bp4_s rp4 2k
 rbn4 bn4_s rn4 2k
-xunit4 vcm vcm rp4 rn4 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp4 gn4 vdd vss
+xunit4 vcm vcm rp4 rn4 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp4 gn4 rst1 vcm vdd vss
 + fine_unit
 
 * core under test and the 33 comparators, all strobed

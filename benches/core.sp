@@ -5,7 +5,7 @@
 * Each period is one conversion: the resets open in the converter's order, then every unit's bottom plate
 * steps from vcm by the distance of the level x (in LSB) from its reference 8r, as a bank line would.
 * Levels run from -0.5 to 32.5 LSB, so comparator j crosses zero between two neighbouring levels.
-.param period=25n tstart=50n lsb={1.2/256} first_level=-0.5 levels=34
+.param period=37.5n tstart=50n lsb={1.2/256} first_level=-0.5 levels=34
 .param read={period-0.5n} tstop={tstart+levels*period}
 
 * supply, common mode and bias
@@ -17,45 +17,48 @@ vtap tap18 0 0.9
 xbias vbn vdd vss bias_gm
 cwvbn vbn vss 150f
 
-* phase within the conversion, its level, and the resets with 0.1 ns edges
+* Phase within the conversion, its level, and the resets with 0.1 ns edges. As in the clock generator,
+* the stage-1 reset opens at the sampling edge (6 ns here) and the stage-2, stage-3 and comparator input
+* resets half a period later at the next rise plus 0.6, 0.9 and 1.1 ns; the bank follows 0.9 ns after the
+* last, and the comparator inputs are read 16.5 ns after that.
 bphase phase 0 v=(time < {tstart}) ? 0 : (time-{tstart}) - {period}*floor((time-{tstart})/{period})
 blevel level 0 v=(time < {tstart}) ? {first_level} : {first_level} + floor((time-{tstart})/{period})
-bwindow window 0 v=(time < {tstart}) ? 0 : min(1, max(0, (v(phase)-8n)/0.1n))
+bwindow window 0 v=(time < {tstart}) ? 0 : min(1, max(0, (v(phase)-20.5n)/0.1n))
 brst1 rst1 0 v={vdd}*min(1, max(0, (6.0n-v(phase))/0.1n))
-brst2 rst2 0 v={vdd}*min(1, max(0, (6.6n-v(phase))/0.1n))
-brst3 rst3 0 v={vdd}*min(1, max(0, (6.8n-v(phase))/0.1n))
-brstc rstc 0 v={vdd}*min(1, max(0, (7.1n-v(phase))/0.1n))
+brst2 rst2 0 v={vdd}*min(1, max(0, (19.1n-v(phase))/0.1n))
+brst3 rst3 0 v={vdd}*min(1, max(0, (19.4n-v(phase))/0.1n))
+brstc rstc 0 v={vdd}*min(1, max(0, (19.6n-v(phase))/0.1n))
 
 * five units with their input switches off, bottom plates driven through 2 kohm
 bp0 bp0_s 0 v=0.9-0.5*{lsb}*(v(level)-0)*v(window)
 bn0 bn0_s 0 v=0.9+0.5*{lsb}*(v(level)-0)*v(window)
 rbp0 bp0_s rp0 2k
 rbn0 bn0_s rn0 2k
-xunit0 vcm vcm rp0 rn0 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp0 gn0 vdd vss
+xunit0 vcm vcm rp0 rn0 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp0 gn0 rst1 vcm vdd vss
 + fine_unit
 bp1 bp1_s 0 v=0.9-0.5*{lsb}*(v(level)-8)*v(window)
 bn1 bn1_s 0 v=0.9+0.5*{lsb}*(v(level)-8)*v(window)
 rbp1 bp1_s rp1 2k
 rbn1 bn1_s rn1 2k
-xunit1 vcm vcm rp1 rn1 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp1 gn1 vdd vss
+xunit1 vcm vcm rp1 rn1 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp1 gn1 rst1 vcm vdd vss
 + fine_unit
 bp2 bp2_s 0 v=0.9-0.5*{lsb}*(v(level)-16)*v(window)
 bn2 bn2_s 0 v=0.9+0.5*{lsb}*(v(level)-16)*v(window)
 rbp2 bp2_s rp2 2k
 rbn2 bn2_s rn2 2k
-xunit2 vcm vcm rp2 rn2 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp2 gn2 vdd vss
+xunit2 vcm vcm rp2 rn2 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp2 gn2 rst1 vcm vdd vss
 + fine_unit
 bp3 bp3_s 0 v=0.9-0.5*{lsb}*(v(level)-24)*v(window)
 bn3 bn3_s 0 v=0.9+0.5*{lsb}*(v(level)-24)*v(window)
 rbp3 bp3_s rp3 2k
 rbn3 bn3_s rn3 2k
-xunit3 vcm vcm rp3 rn3 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp3 gn3 vdd vss
+xunit3 vcm vcm rp3 rn3 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp3 gn3 rst1 vcm vdd vss
 + fine_unit
 bp4 bp4_s 0 v=0.9-0.5*{lsb}*(v(level)-32)*v(window)
 bn4 bn4_s 0 v=0.9+0.5*{lsb}*(v(level)-32)*v(window)
 rbp4 bp4_s rp4 2k
 rbn4 bn4_s rn4 2k
-xunit4 vcm vcm rp4 rn4 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp4 gn4 vdd vss
+xunit4 vcm vcm rp4 rn4 vss vdd tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 tap18 gp4 gn4 rst1 vcm vdd vss
 + fine_unit
 
 * core under test, loaded by the 33 comparators held in reset

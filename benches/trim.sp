@@ -57,7 +57,7 @@ rref ref_s ref 100
 rrefb refb_s refb 100
 
 * unit under test with the shared plate switches, its line connected to tap 18 as by the bank
-xunit inp inn rp rn samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 gp gn vdd vss fine_unit
+xunit inp inn rp rn samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 gp gn rst1 vcm vdd vss fine_unit
 xline tap18 tap18 ref refb rp rn vdd vss ref_switch
 xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 vdd vss trim_plates
 xamp gn gp rst1 vcm vbn s1p s1n vdd vss preamp

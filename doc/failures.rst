@@ -156,6 +156,81 @@ to cancel the one above at tt.
 Fix: the sampling device of the bootstrapped switch is 4 um wide instead of 8 um. Its on-resistance
 is 280 to 440 ohm at the slow corners, and the sampling skew fell from 0.071 to 0.040 ns at ss_cold.
 
+Conversion history at ss_hot after the longer preamp loads
+----------------------------------------------------------
+
+With the 31 um preamp loads, the history bench read 0.508 LSB at ss_hot against the 0.5 of the row
+conversion_history (0.166 at ss_cold, 0.026 at tt). Releasing the stage-2 reset one delay tap later
+gave 0.503 LSB, so the error was not stored at that edge.
+
+Cause: the stage-1 top plates (270 fF with the trim slice) were reset only by the preamp's own
+1 um native switch, which every stage shares and which suits the 50 fF inputs of stages 2 and 3.
+The track-start step left 77 mV on the plates 5 ns into the track and still 5 mV at the sampling
+edge (time constant 1.9 ns at ss_hot). Stage 1, which swings with that residue, was still settling
+after the sampling edge, and the floating top and bottom plates moved with it by 1.3 mV or -0.5 mV,
+by the sign of the previous sample, before stage 2 stored them (the likely path is the input pair's
+gate-drain capacitance; it was not isolated). Found from the plate, bottom-plate and stage-1 output voltages of the history bench at
+ss_hot, read at fourteen instants around the two conversions.
+
+Fix: each fine unit resets its own top plates with a 3 um native switch on rst1, beside the
+preamp's. The history bench gave 0.001, 0.026 and 0.080 LSB at tt, ss_cold and ss_hot (schematic with
+the extracted core). The drawn core is unchanged; the switch sits with the sampling capacitor.
+
+Calibration seed 3: channel B unmoved by its trim step
+------------------------------------------------------
+
+On seed 3 the bench's probe read channel B at -0.016 LSB before the search (code 16) and again after it
+(code 15), where a trim step of 0.22 LSB was expected, so the bench's check failed.
+
+Cause, as far as it was found: a run with both channels held at code 15 from the start read channel B
+at -0.203 LSB, and one held at code 16 at +0.016 LSB, so the trim step itself was sound. In the run with
+the search, channel B's bottom plates took a differential step of -0.69 mV at the sampling edge from
+the moment the search moved both codes from 8 to 12 until the end of the run, against +0.23 to +0.39 mV
+before; the 31 mV common-mode charge of the sampling switches split differently between the two
+sides. Stage 2 stores the stage-1 inputs after that edge, so the step acted as an input offset of
+0.23 LSB that cancelled the trim step. Toggling channel B's bit 2 alone in a run with fixed codes did
+not reproduce it. The stage-1 top plates were then held only by the preamp's own 1 um reset switch,
+which opens on the same edge. The trigger was not isolated further.
+
+Not fixed. With the 3 um stage-1 reset of each fine unit (the entry above), seeds 1 to 4 agree before
+and after through the trim step in a run of the calibration bench at tt outside CI, but seed 5 then
+fails on channel A: -0.109 LSB before and +0.078 LSB after at the same code 16, which the search left
+after trying codes 24, 20, 18 and 17. A shift of about 0.2 LSB that the search leaves behind in one
+channel of one seed in five is larger than the bench's 0.125 LSB check allows, and the row
+offset_mismatch_cal stays on the open-items list with it.
+
+Core and offset benches released the resets in the earlier order
+-----------------------------------------------------------------
+
+After the clock generator came to hold the stage-2, stage-3 and comparator input resets until the next
+clock rise, the core bench and the comparator offset bench still released them 0.6, 0.8 and 1.1 ns
+after the stage-1 reset. Stage 2 then stored stage 1 while it still settled from its own reset, which
+the converter never does, so both benches judged a state of the core that the converter does not have.
+
+Fix: both benches release the resets as the clock generator does: stage 1 at the sampling edge, the
+others half a period later at the next rise plus 0.6, 0.9 and 1.1 ns, the bank 0.9 ns after the last.
+The core bench's period grew from 25 to 37.5 ns, with the same 16.5 ns from the bank to the reading.
+With the 3 um stage-1 reset, the extracted core's zero-crossing error at ss_hot fell from 0.204 to
+0.076 LSB (0.089 at ss_cold), and its gain to the comparators at ss_hot rose from 12.4 to 15.3 (13.8
+at ss_cold), in runs of the core bench outside CI.
+
+Comparator offset: a larger input pair against the decision at the crossings
+----------------------------------------------------------------------------
+
+With the stage-1 reset and the benches' reset order mended, the midscale offset through the drawn core
+read 0.062 LSB sigma at ss_cold (5 seeds), against the budget of 0.058. A comparator input pair of
+20 um instead of 10 um read 0.046 at ss_cold but 0.066 at tt, and its 1 mV decision took 1.04 ns at ss
+with low resistors and capacitors, past the 1 ns that the comparator bench reads it at, which is the case
+X1 of the design review come back. Larger clock feed-through capacitors brought the decision under
+1 ns (6.9 fF: 0.99 ns; 9.7 fF: 0.97 ns), but raised the offset to 0.078 and 0.113 LSB sigma at ss_cold,
+because the clock edge couples their mismatch into the comparator inputs. A 16 um pair with the
+4.8 fF capacitors read 0.065 and 0.052 LSB at ss_cold and tt and decided in 1.003 ns. A 15 um pair of
+0.75 um length read 0.067 LSB, and a 12 um comparator tail did not speed the decision.
+
+Fix: none kept; the comparator stays at 10 um with 4.8 fF, and the row comparator_offset stays on the
+open-items list. The feed-through capacitors that hold the decision speed are also an offset source,
+so the next step is a comparator whose input common mode does not rest on them.
+
 Drawn core: stale cell shorted an output
 ----------------------------------------
 

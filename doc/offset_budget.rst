@@ -56,12 +56,13 @@ Budget and design
 
 The budget is σ ≤ 0.058 LSB for the midscale transition of a channel through its preamps and
 comparator 16, at every corner. The row ``comparator_offset`` holds the sigma of five seeds to it at
-ss_cold, where the gain to the comparators of the drawn core is lowest. Its bench runs one conversion of
-the five units, the drawn core and the 33 comparators, and bisects the input level at which
-comparator 16 turns over. The mean of that level (0.2 to 0.3 LSB on the drawn core) is the same in
-both channels and is nulled by the search, so only its spread over the seeds counts.
+ss_hot, where a run at all five corners gave the largest figure with ff_hot. Its bench runs one
+conversion of the five units, the drawn core and the 33 comparators, with the resets released as the
+clock generator releases them, and bisects the input level at which comparator 16 turns over. The mean
+of that level (0 to 0.25 LSB on the drawn core) is the same in both channels and is nulled by the
+search, so only its spread over the seeds counts.
 
-Three changes were tried, and the budget is still missed:
+These changes were tried, and the budget is still missed:
 
 .. list-table::
    :header-rows: 1
@@ -76,16 +77,28 @@ Three changes were tried, and the budget is still missed:
    * - Preamp loads of 31 um instead of 26 um
      - Gain of each stage about 4.1 instead of 3.5, gain to the comparators 16.3 instead of 10.6
        (core bench at tt, schematic), 0.043 to 0.053 LSB sigma through a schematic midscale path
-       (6 seeds at each corner). The largest zero-crossing error grew from 0.097 to 0.136 LSB
-       (schematic, ss_hot). Kept.
+       (6 seeds at each corner). Kept.
    * - Core redrawn with each input's capacitors under its preamp
      - Gain to the comparators 12.05 and 12.95 on the extracted core at ss_cold and ss_hot, against
        5.2 and 6.1 for the first drawing. Kept.
+   * - A 3 um stage-1 reset in each fine unit, and the core and offset benches releasing the resets
+       as the clock generator does (they had kept the earlier order)
+     - 0.062 LSB sigma at ss_cold instead of 0.087; gain to the comparators 13.8 and 15.3 at ss_cold
+       and ss_hot on the extracted core. Kept.
+   * - Comparator input pair of 20 um or 16 um instead of 10 um
+     - 20 um: 0.046 at ss_cold, 0.066 at tt; 16 um: 0.065 and 0.052. The 1 mV decision then takes
+       1.04 and 1.003 ns at ss with low resistors and capacitors, past the comparator bench's 1 ns.
+       Not kept.
+   * - 20 um pair with clock feed-through capacitors of 6.9 or 9.7 fF instead of 4.8 fF
+     - The decision is back under 1 ns (0.99 and 0.97 ns), but the capacitors' mismatch, coupled by
+       the clock edge, raises the offset to 0.078 and 0.113 at ss_cold. Not kept.
 
-Through the drawn core the offset is 0.087 LSB sigma at ss_cold (row ``comparator_offset``, five
-seeds, CI run of commit 83adc39) and 0.074 at ss_hot (the same bench in a run outside CI). The preamp gain row leaves no room above 4.5 (4.49 at ff,
-1.98 V, -40 C with high resistors), so more gain has to come from less wiring on the preamp inputs
-or from larger coupling capacitors, both in the drawn core.
+With the kept changes, runs of the offset bench outside CI on the committed sources give 0.047, 0.062,
+0.066, 0.039 and 0.066 LSB sigma at tt, ss_cold, ss_hot, ff_cold and ff_hot (five seeds each). The
+comparator's own offset, about 3.8 mV at its pins over a gain of 12 to 15, accounts for most of it.
+The feed-through capacitors that keep the decision inside 1 ns at the slow crossings are themselves an
+offset source, so the next step is a comparator whose input common mode after the strobe does not rest
+on them. The preamp gain row leaves no room above 4.5.
 
 The half-step search that the budget assumes is not built either: the trim still has 5 bits and a
 step of up to 0.239 LSB. Both stay on the open-items list with their figures.

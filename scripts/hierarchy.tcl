@@ -111,7 +111,7 @@ proc fine_channel {} {
 
     append text "\n* five sampling units\n"
     for {set r 0} {$r < 5} {incr r} {
-        append text [card [concat xunit$r inp inn rp$r rn$r samp sampb [seq pp 0 4] [seq pn 0 4] gp$r gn$r vdd vss fine_unit]] "\n"
+        append text [card [concat xunit$r inp inn rp$r rn$r samp sampb [seq pp 0 4] [seq pn 0 4] gp$r gn$r rst1 vcm vdd vss fine_unit]] "\n"
     }
 
     append text "\n* preamps and interpolation array\n"
