@@ -82,8 +82,10 @@ cwpn3 pn3 vss 25f
 cwpp4 pp4 vss 25f
 cwpn4 pn4 vss 25f
 
-* A step moves the preamp inputs by about 0.7 mV, so resolve them to tens of microvolts
-.options klu reltol=1e-4
+* A step moves the preamp inputs by about 0.7 mV, so resolve them to tens of microvolts. A 1 Tohm shunt
+* on every node gives the operating point a path where gmin and source stepping failed at ss_cold
+* (about 1 pA, against the 0.7 mV steps on 270 fF it moves a node by under 1 uV in a conversion).
+.options klu reltol=1e-4 rshunt=1e12
 .save gp gn
 .tran 0.5n {tstop}
 .meas tran bench_period param='period'

@@ -150,9 +150,9 @@ end opposite to the transistors).
        because its charge at the sampling edge showed once stage 1 settled. With the 31 um preamp
        loads the history reached 0.508 LSB at ss_hot, because the preamp's own 1 um reset left the
        track step on the 270 fF of the stage-1 top plates; each fine unit now resets them with a 3 um
-       native switch of its own.
-     - History bench at tt, ss_cold and ss_hot (row conversion_history, 0.5 LSB). Converter at every
-       corner.
+       native switch of its own, and the rst1 drivers are 1.7 times wider for its load.
+     - History bench at tt, ss_cold and ss_hot (row conversion_history, 0.5 LSB). Sampling bench
+       (row sampling_skew). Converter at every corner.
    * - F2
      - Comparator 16's offset, about 0.09 LSB sigma at the channel input, adds to a search residual
        of up to one step (0.239 LSB) in the channel difference, against 0.287 LSB for -55 dBc.
@@ -161,12 +161,12 @@ end opposite to the transistors).
        leaves half a step. The preamp loads are 31 um instead of 26 um, which raises the gain to the
        comparators from 10.6 to 16.3 on the schematic and to 12 to 13 on the drawn core; a stage-1
        reset in each unit and benches that release the resets in the clock generator's order bring
-       the offset through the drawn core to 0.032 to 0.086 LSB sigma over the corners (five seeds
-       each, runs outside CI). A 16 or 20 um comparator pair slows the 1 mV decision past 1 ns at
+       the offset through the drawn core to 0.039 to 0.066 LSB sigma over the corners (five seeds
+       each, runs outside CI before the rst1 drivers were widened). A 16 or 20 um comparator pair slows the 1 mV decision past 1 ns at
        the slow crossings (X1), and larger feed-through capacitors that restore the speed add their
        own mismatch. Open: the half-step trim bit is not built, and the offset misses the budget at
-       ss_cold and ff_hot.
-     - Row comparator_offset (sigma over 5 seeds at ff_hot, drawn core). Both open parts are on the
+       ss_cold, ss_hot and ff_hot.
+     - Row comparator_offset (sigma over 5 seeds at ss_hot, drawn core). Both open parts are on the
        open-items list with their figures.
    * - F3
      - A calibration seed took 41 CPU minutes (126 periods), and no seed finished inside the
@@ -186,9 +186,9 @@ end opposite to the transistors).
        0.125 LSB.
      - Calibration bench, every seed, with the trim codes and both figures in its log. Seed 3 failed
        the check by one step before the stage-1 reset of each unit, because its bottom plates'
-       share of the sampling-switch charge shifted during the search; with a 3 um reset seed 5
-       failed by 0.187 LSB, and with the 1 um reset kept all five seeds pass. The shift is not
-       explained (failure notes).
+       share of the sampling-switch charge shifted during the search; with the 3 um reset seed 5
+       failed by 0.187 LSB until the rst1 drivers were widened, after which all five seeds pass
+       (run outside CI). The shift is not explained (failure notes).
    * - F5
      - The comparator bench printed only the single-ended kickback (270 to 330 mV, mostly common
        mode), which says little about the error that reaches the interpolation network.

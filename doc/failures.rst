@@ -172,11 +172,10 @@ by the sign of the previous sample, before stage 2 stored them (the likely path 
 gate-drain capacitance; it was not isolated). Found from the plate, bottom-plate and stage-1 output voltages of the history bench at
 ss_hot, read at fourteen instants around the two conversions.
 
-Fix: each fine unit resets its own top plates with a 1 um native switch on rst1, beside the
-preamp's, which halves the time constant. The history bench gave 0.208 LSB at ss_hot in a run outside
-CI. The drawn core is unchanged; the switch sits with the sampling capacitor. A 3 um switch first
-tried gave 0.014, 0.036 and 0.084 LSB at tt, ss_cold and ss_hot, but see the entry on the rst1 load
-below.
+Fix: each fine unit resets its own top plates with a 3 um native switch on rst1, beside the
+preamp's. The history bench gave 0.014, 0.036 and 0.084 LSB at tt, ss_cold and ss_hot (CI run of
+commit 57b326c). The drawn core is unchanged; the switch sits with the sampling capacitor. The rst1
+load that it adds is the next entry.
 
 Stage-1 reset of 3 um: sampling instant and trim operating point
 ----------------------------------------------------------------
@@ -190,9 +189,11 @@ Cause: ten 3 um native gates on each fine rst1 line more than doubled the gate l
 driver, so the fine stage-1 resets opened later than the coarse ones after the shared sampling edge.
 The trim bench's stall came with the larger native switches at -40 C; it was not examined further.
 
-Fix: the switch is 1 um. Runs outside CI then gave 0.081 ns at ss_cold and a trim bench at ss_cold of
-6.1 CPU minutes with its operating point found by gmin stepping. A driver of 1.7 times the width on
-each rst1 line also brought the 3 um version to 0.075 ns.
+Fix: the final driver of each fine rst1 line is 1.7 times wider, which gave 0.075 ns at ss_cold and
+0.016 ns at tt, and the trim bench puts a 1 Tohm shunt on every node for its operating point, with
+which it finished at ss_cold (both runs outside CI). A 1 um switch instead also mended both (0.081 ns,
+6.1 CPU minutes), but in the CI run of commit d2c1f4b the core bench at ss_cold with it did not finish
+in its 10 minutes, so the 3 um switch with the wider drivers was kept.
 
 Calibration seed 3: channel B unmoved by its trim step
 ------------------------------------------------------
@@ -213,9 +214,10 @@ which opens on the same edge. The trigger was not isolated further.
 With a 3 um stage-1 reset in each fine unit, seeds 1 to 4 agreed, but seed 5 failed on channel A:
 -0.109 LSB before and +0.078 LSB after at the same code 16, which the search left after trying codes
 24, 20, 18 and 17 (CI run of commit 57b326c). With the 1 um stage-1 reset that was kept, all five seeds
-agree through the trim step within 0.062 LSB (a run outside CI). The shift that the search can leave
-behind was not explained, so it may still exceed the check on other seeds; the bench keeps the check
-on every seed.
+agree through the trim step within 0.062 LSB (CI run of commit d2c1f4b), but that switch was not kept
+(next entries). With the 3 um reset and the wider rst1 drivers that were kept, all five seeds pass the
+check (a run outside CI). The shift that the search can leave behind was not explained; the
+bench keeps the check on every seed.
 
 Core and offset benches released the resets in the earlier order
 -----------------------------------------------------------------
@@ -228,14 +230,14 @@ the converter never does, so both benches judged a state of the core that the co
 Fix: both benches release the resets as the clock generator does: stage 1 at the sampling edge, the
 others half a period later at the next rise plus 0.6, 0.9 and 1.1 ns, the bank 0.9 ns after the last.
 The core bench's period grew from 25 to 37.5 ns, with the same 16.5 ns from the bank to the reading.
-With the 3 um stage-1 reset first tried, the extracted core's zero-crossing error at ss_hot fell from
+With the 3 um stage-1 reset, the extracted core's zero-crossing error at ss_hot fell from
 0.204 to 0.076 LSB (0.089 at ss_cold), and its gain to the comparators at ss_hot rose from 12.4 to 15.3
 (13.8 at ss_cold), in runs of the core bench outside CI.
 
 Comparator offset: a larger input pair against the decision at the crossings
 ----------------------------------------------------------------------------
 
-With the 3 um stage-1 reset first tried and the benches' reset order mended, the midscale offset
+With the 3 um stage-1 reset and the benches' reset order mended, the midscale offset
 through the drawn core read 0.062 LSB sigma at ss_cold and 0.066 at ss_hot (5 seeds), against the
 budget of 0.058. A comparator input pair of
 20 um instead of 10 um read 0.046 at ss_cold but 0.066 at tt, and its 1 mV decision took 1.04 ns at ss
@@ -247,9 +249,8 @@ because the clock edge couples their mismatch into the comparator inputs. A 16 u
 0.75 um length read 0.067 LSB, and a 12 um comparator tail did not speed the decision.
 
 Fix: none of these kept; the comparator stays at 10 um with 4.8 fF. The feed-through capacitors that
-hold the decision speed are also an offset source. With the 1 um stage-1 reset that was kept, the offset
-read 0.046 LSB sigma at ss_hot (a run outside CI); the figures of every corner are in the offset
-budget of the fine channels.
+hold the decision speed are also an offset source. The figures of every corner are in the offset budget
+of the fine channels, and the row stays on the open-items list.
 
 Drawn core: stale cell shorted an output
 ----------------------------------------

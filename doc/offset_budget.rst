@@ -47,16 +47,16 @@ DNL
 ---
 
 A fine code's width is set by two neighbouring comparators, so their offsets add √2 · σ to its
-error, and the interpolation adds its zero-crossing errors (0.199 LSB at most on the drawn core at
-ss_hot). DNL within 0.5 LSB on the worst of 255 codes, taken at 3.5 sigma, needs
-σ ≤ (0.5 - 0.199) / (3.5 · √2) = 0.061 LSB. The spur sets the tighter bound.
+error, and the interpolation adds its zero-crossing errors (0.089 LSB at most on the drawn core, at
+ss_cold, CI run of commit 57b326c). DNL within 0.5 LSB on the worst of 255 codes, taken at 3.5 sigma,
+needs σ ≤ (0.5 - 0.089) / (3.5 · √2) = 0.083 LSB. The spur sets the tighter bound.
 
 Budget and design
 -----------------
 
 The budget is σ ≤ 0.058 LSB for the midscale transition of a channel through its preamps and
 comparator 16, at every corner. The row ``comparator_offset`` holds the sigma of five seeds to it at
-ff_hot, where a run at all five corners gave the largest figure. Its bench runs one
+ss_hot, where a run at all five corners gave the largest figure with ff_hot. Its bench runs one
 conversion of the five units, the drawn core and the 33 comparators, with the resets released as the
 clock generator releases them, and bisects the input level at which comparator 16 turns over. The mean
 of that level (0 to 0.25 LSB on the drawn core) is the same in both channels and is nulled by the
@@ -81,11 +81,11 @@ These changes were tried, and the budget is still missed:
    * - Core redrawn with each input's capacitors under its preamp
      - Gain to the comparators 12.05 and 12.95 on the extracted core at ss_cold and ss_hot, against
        5.2 and 6.1 for the first drawing. Kept.
-   * - A stage-1 reset in each fine unit, and the core and offset benches releasing the resets as
-       the clock generator does (they had kept the earlier order)
-     - With a 3 um reset 0.062 and 0.066 LSB sigma at ss_cold and ss_hot instead of 0.087 at ss_cold;
-       gain to the comparators 13.8 and 15.3 on the extracted core. The 1 um reset kept (the 3 um
-       one moved the sampling instant) gives the figures below.
+   * - A 3 um stage-1 reset in each fine unit, and the core and offset benches releasing the resets
+       as the clock generator does (they had kept the earlier order)
+     - 0.062 LSB sigma at ss_cold instead of 0.087; gain to the comparators 13.8 and 15.3 at ss_cold
+       and ss_hot on the extracted core. Kept. A 1 um reset gave 0.032 to 0.086 over the corners,
+       but stalled the core bench at ss_cold.
    * - Comparator input pair of 20 um or 16 um instead of 10 um
      - 20 um: 0.046 at ss_cold, 0.066 at tt; 16 um: 0.065 and 0.052. The 1 mV decision then takes
        1.04 and 1.003 ns at ss with low resistors and capacitors, past the comparator bench's 1 ns.
@@ -94,10 +94,11 @@ These changes were tried, and the budget is still missed:
      - The decision is back under 1 ns (0.99 and 0.97 ns), but the capacitors' mismatch, coupled by
        the clock edge, raises the offset to 0.078 and 0.113 at ss_cold. Not kept.
 
-With the kept changes, runs of the offset bench outside CI on the committed sources give 0.050, 0.068,
-0.046, 0.032 and 0.086 LSB sigma at tt, ss_cold, ss_hot, ff_cold and ff_hot (five seeds each). Over
-five seeds a sigma scatters by about a third, so these figures say that the offset lies near the
-budget rather than which corner is worst. The
+With the kept changes (before the rst1 drivers were widened), runs of the offset bench outside CI
+give 0.047, 0.062, 0.066, 0.039 and 0.066 LSB sigma at tt, ss_cold, ss_hot, ff_cold and ff_hot (five
+seeds each), and the CI run of commit 57b326c gave 0.066 at ss_hot. Over five seeds a sigma scatters
+by about a third, so these figures say that the offset lies near the budget rather than which corner
+is worst. The
 comparator's own offset, about 3.8 mV at its pins over a gain of 12 to 15, accounts for most of it.
 The feed-through capacitors that keep the decision inside 1 ns at the slow crossings are themselves an
 offset source, so the next step is a comparator whose input common mode after the strobe does not rest

@@ -13,11 +13,12 @@ xcsn gn rn sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=67 m=67
 xtrim pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 gp gn trim_slice
 
 * Stage-1 reset of the top plates, beside the preamp's own W=1 switch, which alone left 5 mV of the
-* track step on 270 fF at ss_hot (0.5 LSB of conversion history). W=1 native: the node settles twice
-* as fast; W=3 settled it faster still but loaded rst1 enough to move the sampling instant by 0.046 ns
-* at ss_cold and stalled the trim bench's operating point there.
-xrgp gp rst1 vcm vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
-xrgn gn rst1 vcm vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
+* track step on 270 fF at ss_hot (0.5 LSB of conversion history). W=3 native: the node settles
+* four times faster; its injection is common mode and is stored on stage 2 with the rest. The rst1
+* drivers in the clock generator are 1.7 times wider for the extra gate load. W=1 stalled the core
+* bench at ss_cold.
+xrgp gp rst1 vcm vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.096667 nrs=0.096667 sa=0 sb=0 sd=0 mult=1 m=1
+xrgn gn rst1 vcm vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.096667 nrs=0.096667 sa=0 sb=0 sd=0 mult=1 m=1
 
 * wire estimates
 cwgp gp vss 4f

@@ -55,31 +55,35 @@ the rising edge that follows its sample, and its fine bits half a period after t
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 83adc39 (2026-12-20), unless a
-line says otherwise. The converter and block figures are from the schematics with the interpolation core
-extracted from its layout (tagged schematic + extracted core), the drawn core's own rows from the
-extracted core alone (extracted), and the rest from the schematics. The real-number model is not built
-yet, so no figure comes from it. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C
-and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C and 85 C, resistors and
-capacitors low).
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 57b326c (2026-12-20), unless a
+line says otherwise. The committed sources differ from that commit in three ways that came after it:
+the stage-1 reset switches are back at 3 um after a run with 1 um (commit d2c1f4b), the final drivers of
+the fine rst1 lines are 1.7 times wider, and the trim bench puts a 1 Tohm shunt on every node for its
+operating point. In that run the coarse against fine sampling instant at ss_cold was 0.106 ns (row 0.1
+ns) and the trim bench at ss_cold did not finish in its 10 minutes; runs outside CI with the wider
+drivers and the shunt gave 0.075 ns and a finished trim bench (below). The converter and block figures
+are from the schematics with the interpolation core extracted from its layout (tagged schematic +
+extracted core), the drawn core's own rows from the extracted core alone (extracted), and the rest from
+the schematics. The real-number model is not built yet, so no figure comes from it. The corners are tt
+(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold
+and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
 
 ### Whole converter (schematic + extracted core)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.53 | 47.80 | 48.48 | 47.86 | 47.54 |
-| SNDR of an ideal quantizer at the fitted phase (dB) | | 48.30 | 49.51 | 49.24 | 49.10 | 50.25 |
-| SFDR (dB) | | 58.1 | 53.7 | 56.9 | 58.3 | 55.0 |
-| Half-rate spur at trim codes 16 and 16 (dBc) | | -68.0 | -62.0 | below the noise | -74.0 | -74.1 |
-| Fitted amplitude (LSB, 114.1 at the source) | | 111.0 | 111.7 | 111.8 | 110.3 | 112.1 |
-| Power, supply and reference pins (mW) | 8 at tt | 6.03 | 4.27 | 5.12 | 7.04 | 8.65 |
+| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.67 | 48.05 | 48.55 | 49.28 | 47.95 |
+| SNDR of an ideal quantizer at the fitted phase (dB) | | 48.77 | 49.51 | 49.24 | 49.38 | 49.00 |
+| SFDR (dB) | | 57.4 | 56.8 | 58.4 | 54.8 | 58.4 |
+| Half-rate spur at trim codes 16 and 16 (dBc) | | -68.0 | -68.0 | -58.5 | -74.0 | -64.6 |
+| Fitted amplitude (LSB, 114.1 at the source) | | 111.4 | 111.2 | 111.6 | 110.9 | 112.3 |
+| Power, supply and reference pins (mW) | 8 at tt | 6.04 | 4.28 | 5.12 | 7.05 | 8.66 |
 | Samples with a bank not selecting exactly one segment | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bubbles in the coarse and fine thermometers, fine codes out of the window | | 0 | 0 | 0 | 0 | 0 |
 
-At 50 MS/s and tt the SNDR is 48.60 dB (stretch row, at least 42 dB), against 48.80 dB for an ideal
-quantizer, at 6.51 mW. The slow corners no longer gain or distort (design review F1): every corner lies
-within 1.7 dB of the ideal quantizer but ff_hot, which lies 2.7 dB under it. The fitted amplitude is 2 to
-3 % under the source at every corner, a linear gain of the sampling path.
+At 50 MS/s and tt the SNDR is 48.74 dB (stretch row, at least 42 dB), against 48.87 dB for an ideal
+quantizer, at 6.52 mW. Every corner lies within 1.5 dB of the ideal quantizer (design review F1). The
+fitted amplitude is 2 to 3 % under the source at every corner, a linear gain of the sampling path.
 
 ### Calibration, five mismatch seeds at tt (schematic)
 
@@ -89,57 +93,61 @@ LSB, read by the bench's probe to 1/32 LSB before and after the search.
 
 | Seed | A before | B before | Mismatch before | Trim A | Trim B | A after | B after | Mismatch after (limit 0.35) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.016 | 0.078 | 0.063 | 15 | 15 | -0.234 | -0.109 | 0.125 |
-| 2 | 0.141 | -0.047 | 0.188 | 15 | 16 | -0.078 | -0.016 | 0.063 |
-| 3 | 0.078 | -0.016 | 0.094 | 15 | 15 | -0.172 | -0.016 | 0.156, not counted |
-| 4 | 0.047 | 0.078 | 0.031 | 15 | 15 | -0.203 | -0.172 | 0.031 |
-| 5 | -0.016 | -0.047 | 0.031 | 15 | 16 | -0.266 | -0.047 | 0.219 |
+| 1 | 0.078 | 0.047 | 0.031 | 15 | 15 | -0.203 | -0.172 | 0.031 |
+| 2 | 0.141 | 0.109 | 0.031 | 15 | 15 | -0.109 | -0.141 | 0.031 |
+| 3 | 0.109 | 0.109 | 0.000 | 15 | 15 | -0.141 | -0.141 | 0.000 |
+| 4 | 0.109 | 0.016 | 0.094 | 15 | 15 | -0.141 | -0.234 | 0.094 |
+| 5 | -0.078 | 0.109 | 0.188 | 16 | 15 | -0.078 | -0.109 | 0.031 |
 
-Seed 3 fails the bench's own check that the figures before and after agree through the trim codes:
-channel B reads -0.016 LSB before, the search moves it one code down, and it still reads -0.016 LSB
-after, where -0.255 LSB was expected. The row `offset_mismatch_cal` is therefore on the open-items list
-although all five mismatches after calibration lie under 0.35 LSB. On every seed the offsets after
-calibration lie 0.02 to 0.27 LSB below zero, so the search sees the channels more positive than the
-probe does. The part of the internal input difference that follows the sine at the pins is 0.15 to
-0.52 uV. A seed takes 9.0 to 10.0 CPU minutes in this run, against the bench's 15.
+This table comes from a run of the calibration bench outside CI on the committed sources, with the
+wider rst1 drivers. Every seed passes the bench's own check that the figures before and after agree
+through the trim codes. In the CI run of commit 57b326c, before the drivers were widened, seed 5 failed
+that check on channel A (-0.109 LSB before, +0.078 LSB after at the same code 16), and before the
+stage-1 reset of each unit seed 3 failed it on channel B; the failure notes give what was found (the
+share of the sampling-switch charge on one channel's bottom plates shifted during the search). The cause
+is not explained, so the check stays on every seed. A seed takes 9 to 10 CPU minutes, against the
+bench's 15.
 
 ### Drawn interpolation core (extracted)
 
 | Figure | Limit | ss_cold | ss_hot |
 |---|---|---|---|
-| Interpolated zero-crossing error (LSB) | at most 0.25 | 0.180 | 0.190 |
-| Gain to the comparators, extracted | | 11.67 | 12.52 |
-| Gain to the comparators, schematic with wire estimates (a run outside CI, with the earlier comparator) | | 15.84 | 16.44 |
+| Interpolated zero-crossing error (LSB) | at most 0.25 | 0.089 | 0.076 |
+| Gain to the comparators, extracted | | 13.81 | 15.29 |
 | Magic DRC and KLayout DRC errors | 0 | 0 | |
-| LVS | match | match (515 devices, 83 ports) | |
+| LVS | match | match | |
 | Area (um2) | | 107,270 | |
+
+The core bench releases the resets as the clock generator does (failure notes); before, its figures
+were 0.180 and 0.190 LSB and gains of 11.67 and 12.52 (CI run of commit 83adc39).
 
 ### Comparator offset (schematic + extracted core)
 
-| Figure | Budget | ss_cold |
-|---|---|---|
-| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.087 |
+| Figure | Budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.047 | 0.062 | 0.066 | 0.039 | 0.066 |
 
-The budget and the three changes tried are in the offset budget of the fine channels (`doc/`). The row
-is on the open-items list.
+Only ss_hot is in CI (0.066); the other corners come from runs outside CI of the same sources. The
+budget and the changes tried are in the offset budget of the fine channels (`doc/`). The row is on the
+open-items list.
 
 ### Blocks
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Trim step (LSB) | at most 0.25 | 0.2390 | 0.2390 | 0.2388 | 0.2388 | 0.2389 |
-| Trim range, smaller end (LSB) | at least 3.5 | 3.699 | 3.699 | 3.698 | 3.697 | 3.698 |
+| Trim step (LSB) | at most 0.25 | 0.2390 | 0.2392, outside CI | 0.2391 | 0.2390 | 0.2389 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.699 | 3.699, outside CI | 3.699 | 3.698 | 3.698 |
 | Bias start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 |
 | Latch flips in 20 ns of comparator reset | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 | 1 mV decision time (ps) | | 661 | 919 | 922 | 504 | 581 |
 | Kickback at the pins, single-ended and differential (mV) | | 337, 3.4 | 305, 2.1 | 334, 1.8 | 317, 6.3 | 351, 5.1 |
-| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.026 | 0.166 | 0.508 | | |
+| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.014 | 0.036 | 0.084 | | |
 | Mid-rail switch on-resistance, 0.5 to 1.25 V (kohm) | at most 5 | 0.82 | 0.99 | 1.27 | 0.51 | 0.76 |
 | Reference line settling to 0.1 LSB (ns) | at most 5 | 2.16 | 2.76 | 3.48 | 1.30 | 1.65 |
 | Ladder tap error (LSB) | at most 0.05 | 0.00001 | 0.00001 | 0.00007 | 0.00001 | 0.0009 |
 | Preamp gain into its interpolation load | 3 to 4.5 | 4.14 | 3.98 | 4.05 | 4.26 | 4.15 |
-| Coarse against fine sampling instant (ns) | at most 0.1 | 0.062 | 0.060 | | | |
+| Coarse against fine sampling instant (ns) | at most 0.1 | 0.082; 0.016 outside CI with the wider rst1 drivers | 0.106; 0.075 outside CI with them | | | |
 | Comparator input noise, estimate from .noise (uV rms) | | 550 | 437 | 612 | 426 | 644 |
 
 The crossed corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the
@@ -151,22 +159,24 @@ list.
 ### Simulation cost
 
 CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log, which leaves out the
-loading of the kit's models (7 to 12 s a run). The whole CI run took 266 CPU minutes and 42 minutes of
-wall time, over the 200 CPU minutes and well over the 30 minutes that CI aims at; this is on the
-open-items list. The converter corners alone took 152 CPU minutes, against 100 in the run of commit
-334e521 before the core was drawn and the resets were held longer.
+loading of the kit's models (7 to 12 s a run). The whole CI run took 275 CPU minutes (user time of
+`.ci/run`) and 42 minutes of wall time, over the 200 CPU minutes and well over the 30 minutes that CI
+aims at; this is on the open-items list. A short converter run of an older commit took 30.7 ms of CPU
+a Newton iteration on this machine on that day, against about 19 ms when its cost was first measured,
+so most of the rise against earlier runs is the machine's speed. The trim bench at ss_cold did not
+finish in that run; with the shunt it takes 0.6 CPU minutes (a run outside CI).
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| converter | 5 corners | 151.7 | 39.1 (ff_cold) |
-| cal | 5 seeds at tt | 47.7 | 10.0 |
-| converter50 | tt | 26.4 | 26.4 |
-| trim | 5 corners | 9.6 | 6.6 (ss_cold) |
-| switches | 5 corners | 6.9 | 1.6 (ff_cold) |
-| history | tt, ss_cold, ss_hot | 6.7 | 2.3 (ss_cold) |
-| comparator_offset | 5 seeds at ss_cold | 5.9 | 1.2 |
-| sampling | tt, ss_cold | 4.6 | 2.4 (ss_cold) |
-| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 4.1 | 1.2 |
+| converter | 5 corners | 152.6 | 38.7 (ff_cold) |
+| cal | 5 seeds at tt | 47.9 | 9.9 |
+| converter50 | tt | 27.4 | 27.4 |
+| comparator_offset | 5 seeds at ss_hot | 9.6 | 2.0 |
+| switches | 5 corners | 6.6 | 1.5 (tt) |
+| history | tt, ss_cold, ss_hot | 5.9 | 2.0 (ss_cold) |
+| sampling | tt, ss_cold | 4.4 | 2.3 (ss_cold) |
+| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 7.5 | 2.2 |
+| trim | 4 corners, ss_cold not finished | 3.7 | 1.7 (ff_cold) |
 | comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.3 | |
 
 ## Tools
