@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all netlist rtl layout typical corners crossed cal core datasheet test signoff clean
+.PHONY: all netlist rtl layout typical corners crossed cal model core datasheet test signoff clean
 
 all: netlist rtl
 
@@ -91,9 +91,27 @@ corners: netlist rtl
 	  cat $$summary; \
 	  test $$failed = 0
 
-cal: netlist rtl
-	signoff sim $(CONFIG) cal --corner tt --samples 5 --out build/signoff/cal
-	@echo "make cal: the calibration on the real-number model is not built yet"; exit 1
+# Start-up calibration at tt: five mismatch seeds on transistors (the midscale paths with the RTL), then
+# the model bench, whose model calibrates twenty seeds through comparator 16 with parameters from its own
+# block simulations; prints the trim codes and residual offsets of both, failures too
+cal: netlist rtl layout
+	@status=0; \
+	  signoff sim $(CONFIG) cal --corner tt --samples 5 --out build/signoff/cal || status=1; \
+	  echo "== transistors (schematic + extracted core), five seeds at tt"; \
+	  for run in build/signoff/cal/spec/cal/tt_sample_*; do \
+	    line=$$(grep -h "^cal_post" $$run/post.log 2>/dev/null | tail -n 1); \
+	    echo "$$(basename $$run): $${line:-no result, see $$run/run.log}"; \
+	    test -n "$$line" || status=1; \
+	  done; \
+	  signoff sim $(CONFIG) model --corner tt --out build/signoff/cal_model || status=1; \
+	  echo "== model at tt, twenty seeds (build/signoff/cal_model/spec/model/tt/seeds.txt)"; \
+	  cat build/signoff/cal_model/spec/model/tt/seeds.txt || status=1; \
+	  exit $$status
+
+# Real-number model with its block simulations at one corner (MODEL_CORNER, default tt)
+MODEL_CORNER ?= tt
+model: netlist layout
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
 
 # Drawn interpolation core: draw it, then DRC, LVS, extraction and the core bench on the extracted
 # netlist; prints the zero-crossing error and the gain at each corner, failures too

@@ -1,9 +1,12 @@
-preamp gain and headroom
+preamp gain, headroom and common-mode loop
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/bias_gm.spice
 
 * large step per side, set from the measured attenuation before the second run
 .param swing=0.002
+
+* common-mode current into each output, about a tenth of a branch current
+.param cm_current=1.5u
 
 * supplies and common mode
 vsupply vdd 0 {vdd}
@@ -32,6 +35,11 @@ xcdp1 drivep inp sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 xcdp2 drivep inp sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 xcdn1 driven inn sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 xcdn2 driven inn sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
+
+* Equal currents into both outputs move only the common-mode loop of the loads. They switch on at 55 ns,
+* after the small step has settled, and off at 75 ns.
+icmp 0 outp pwl 0 0 55n 0 55.1n {cm_current} 75n {cm_current} 75.1n 0
+icmn 0 outn pwl 0 0 55n 0 55.1n {cm_current} 75n {cm_current} 75.1n 0
 
 * stage under test
 xdut inp inn rst vcm vbn outp outn vdd_dut 0 preamp
@@ -70,7 +78,7 @@ save v(inp) v(inn) v(outp) v(outn) v(xdut.tail) i(vdut)
 + @m.xdut.xmtail.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xminp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xdut.xminn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-tran 10p 55n
+tran 10p 95n
 
 * take the settled small step and its attenuation
 let vin = v(inp) - v(inn)
@@ -107,6 +115,76 @@ if outp_cm - tail_vds - pairn_vdsat < pair_margin_reset
   let pair_margin_reset = outp_cm - tail_vds - pairn_vdsat
 end
 print gain tau_ns tail_ua out_cm attenuation
+
+* common-mode levels before, during and after the current step
+let out_common = (v(outp) + v(outn)) / 2
+meas tran cm_before find out_common at=54.9n
+meas tran cm_on find out_common at=74.9n
+meas tran cm_off find out_common at=94.9n
+let cm_step_mv = (cm_on - cm_before) * 1000
+
+* error after each edge as a share of its own step, -1 at the edge and 0 when settled
+let on_window = (time gt 55n) * (time lt 74.9n)
+let off_window = (time gt 75n) * (time lt 94.9n)
+let on_error = (out_common - cm_on) / (cm_on - cm_before)
+let off_error = (out_common - cm_off) / (cm_off - cm_on)
+
+* find the last time outside the 1 % band
+let on_settle = vecmax(on_window * (abs(on_error) gt 0.01) * time) - 55n
+let off_settle = vecmax(off_window * (abs(off_error) gt 0.01) * time) - 75n
+
+* find the largest excursion past the final level
+let on_overshoot = vecmax(on_window * on_error)
+let off_overshoot = vecmax(off_window * off_error)
+
+* Take the swing after the first overshoot as a share of it. The first overshoot is large even in a
+* well-damped loop, because the outputs ramp freely until the load gates at the resistor midpoint follow,
+* so this ratio and not the overshoot gives the damping.
+let on_peak_time = vecmax(on_window * (on_error ge on_overshoot) * time)
+let off_peak_time = vecmax(off_window * (off_error ge off_overshoot) * time)
+let on_decay = 0
+if on_overshoot > 0.01
+  let on_decay = -vecmin(on_window * (time gt on_peak_time) * on_error) / on_overshoot
+end
+let off_decay = 0
+if off_overshoot > 0.01
+  let off_decay = -vecmin(off_window * (time gt off_peak_time) * off_error) / off_overshoot
+end
+
+* Count the swings out of the 1 % band, each a crossing of its upper edge upwards or of its lower edge
+* downwards. Crossings are counted rather than points inside the band, because a fast first swing can
+* jump the band between two time points.
+let last = length(time) - 1
+let before_last = length(time) - 2
+let on_above = on_error gt 0.01
+let on_below = on_error lt -0.01
+let off_above = off_error gt 0.01
+let off_below = off_error lt -0.01
+let on_pairs = on_window[0,$&before_last] * on_window[1,$&last]
+let off_pairs = off_window[0,$&before_last] * off_window[1,$&last]
+let on_swings = on_pairs * ((1 - on_above[0,$&before_last]) * on_above[1,$&last] + (1 - on_below[0,$&before_last]) * on_below[1,$&last])
+let off_swings = off_pairs * ((1 - off_above[0,$&before_last]) * off_above[1,$&last] + (1 - off_below[0,$&before_last]) * off_below[1,$&last])
+let on_count = mean(on_swings) * length(on_swings)
+let off_count = mean(off_swings) * length(off_swings)
+
+* keep the worse edge
+let cm_settle_ns = 1e9 * on_settle
+if off_settle > on_settle
+  let cm_settle_ns = 1e9 * off_settle
+end
+let cm_overshoot_pct = 100 * on_overshoot
+if off_overshoot > on_overshoot
+  let cm_overshoot_pct = 100 * off_overshoot
+end
+let cm_overshoots = on_count
+if off_count > on_count
+  let cm_overshoots = off_count
+end
+let cm_decay_ratio = on_decay
+if off_decay > on_decay
+  let cm_decay_ratio = off_decay
+end
+print cm_step_mv cm_settle_ns cm_overshoot_pct cm_overshoots cm_decay_ratio
 set tail_margin_reset = $&tail_margin_reset
 set pair_margin_reset = $&pair_margin_reset
 

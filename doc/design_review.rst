@@ -7,7 +7,8 @@ or run that covers it. R1 to R11 are the findings on the first plan, C1 and C2 c
 reading of the plan and the specification, D1 onwards were found while designing, F1 to F5 come
 from a review of the first whole converter, and X1 onwards from the block benches at the crossed
 corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the passives at the
-end opposite to the transistors).
+end opposite to the transistors). G1 onwards come from a review of the whole design on the schematic
+with the drawn core (commit bcfe71c).
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +60,10 @@ end opposite to the transistors).
    * - R6
      - Trimming on comparator 16 moves its own offset onto the whole channel.
      - Blocks the half-rate spur in intent
-     - Comparator offset kept small against the gain. The model is to take every comparator's
-       offset and calibrate through comparator 16 (see C2).
-     - Calibration bench reports the mismatch before and after on every seed. The model is not
-       built yet.
+     - Comparator offset kept small against the gain. The model draws every comparator's offset and
+       calibrates through comparator 16 (see C2 and G2).
+     - Calibration bench reports the mismatch before and after on every seed. Model bench, 20 seeds
+       at every corner (row half_rate_spur).
    * - R7
      - The converter run was estimated at 28 to 68 CPU minutes and the CI run over 60 minutes.
      - Blocks the CI budget
@@ -105,10 +106,11 @@ end opposite to the transistors).
      - Comparator 16's offset is moved onto the whole channel, but neither the calibration row nor
        a model that assumes one step of residual counts it.
      - Degrades the half-rate spur
-     - Not built yet (model). The offset budget of the fine channels now counts comparator 16's
-       offset and the search residual against the spur, and the row comparator_offset measures
-       the offset through the drawn core (F2).
-     - Row comparator_offset. The model's search through comparator 16 is on the open-items list.
+     - The model runs the same search through comparator 16 of each channel, with an offset drawn
+       for every comparator and seed from the sigma that its own comparator array measures, and the
+       noise estimate, and takes the spur from the channel offsets that result (G2). The offset
+       budget of the fine channels counts comparator 16's offset and the search residual.
+     - Model bench, 20 seeds at every corner (row half_rate_spur). Row comparator_offset.
    * - D1
      - The comparator needs 0.7 ns (tt) to 0.95 ns (ss) to decide, but the plan turned the next bank
        on 0.6 ns after the coarse strobe and opened the strobed channel's bank 0.3 ns after its
@@ -164,8 +166,8 @@ end opposite to the transistors).
        the offset through the drawn core to 0.039 to 0.066 LSB sigma over the corners (five seeds
        each, runs outside CI before the rst1 drivers were widened). A 16 or 20 um comparator pair slows the 1 mV decision past 1 ns at
        the slow crossings (X1), and larger feed-through capacitors that restore the speed add their
-       own mismatch. Open: the half-step trim bit is not built, and the offset misses the budget at
-       ss_cold, ss_hot and ff_hot.
+       own mismatch. Open: the offset misses the budget at ss_cold, ss_hot and ff_hot. A half-step
+       trim bit is not an option, because the specification fixes a 5-bit trim (G2).
      - Row comparator_offset (sigma over 5 seeds at ss_hot, drawn core). Both open parts are on the
        open-items list with their figures.
    * - F3
@@ -222,3 +224,48 @@ end opposite to the transistors).
      - Degrades every converter row at a crossing
      - Open, on the open-items list.
      - Sampling bench at the crossed corners (make crossed).
+   * - G1
+     - The CI run of commit 57b326c took 275 CPU minutes and 42 minutes of wall time on 8 cores, over
+       the 200 CPU minutes that keep a run on two cores inside the 120-minute stop, and the model
+       bench adds to it.
+     - Blocks the CI budget
+     - Measured on short runs at tt: a converter period has about 127 accepted time points, 57 in
+       the 4 ns after the rise and 46 after the fall, with 18 % of the points rejected and 5.9 Newton
+       iterations an accepted point, and the smallest steps (5 ps) sit at the clock source's
+       breakpoints. A calibration seed rejects 25 % of its points. Three attempts on what the
+       simulator carries did not cut the cost without moving a figure: chgtol 1e-13 saved 26 % of the
+       converter's CPU but moved comparator inputs by up to 0.19 LSB; a clock without breakpoints moved
+       codes by up to 11; fewer runs side by side saved 8.6 % an iteration, within the scatter. The
+       model's coarse and sampling decks skip the failing gmin steps of their operating point (same
+       figures, half the CPU of those decks at ff_cold). Open, on the open-items list.
+     - CPU table that CI prints after each sign-off run (scripts/cpu_report.tcl, command benches
+       included).
+   * - G2
+     - With the 5-bit trim the search leaves the channels up to one step (0.239 LSB) apart, and
+       comparator 16's offset comes on top, so no comparator offset holds -55 dBc on every part. The
+       half-step bit of the earlier budget is not allowed by the specification.
+     - Degrades the half-rate spur yield
+     - The offset budget of the fine channels is rewritten on the 5-bit trim with the share of parts
+       above -55 dBc for each comparator offset (2.1 % at the 0.058 LSB budget, 3.1 % at 0.066). The
+       model calibrates each of 20 seeds through comparator 16 with offsets drawn from the sigma of its
+       own comparator array and takes the spur from the channel offsets that result.
+     - Model bench at every corner (row half_rate_spur, worst seed, and the number of seeds above
+       -55 dBc). Row comparator_offset, still open.
+   * - G4
+     - The README read the fs/2 bin of the 64-sample converter record as the half-rate spur. The
+       difference of the two channels' mean fit residuals lay within the 0.07 LSB that quantization
+       leaves on a mean of 32 samples, so that bin shows no channel offset.
+     - Misleads the datasheet
+     - The README labels the bin as not the spur. The model takes each channel's midscale offset
+       without mismatch from its own core deck (the zero crossing of comparator 16 through the
+       extracted core, the trim shift of the code and the comparator's mean offset), at each corner.
+     - Model bench at every corner.
+   * - G5
+     - Each preamp's loads set its output common mode through the diode-connected pair from the
+       resistor midpoint, a feedback loop whose stability was not shown.
+     - Minor, a loop not shown
+     - The preamp bench steps a common-mode current into both outputs and prints the settling to 1 %,
+       the overshoot, the number of overshoots and the decay ratio. The first overshoot (about 60 %) is
+       the outputs ramping until the midpoint gates follow; the decay ratio of 0.12 to 0.15 is a
+       damping of about 0.55.
+     - Preamp bench at every corner (rows preamp_cm_settling, 5 ns, and preamp_cm_damping, 0.3).

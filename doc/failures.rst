@@ -301,3 +301,22 @@ the operating point is ill-defined.
 Fix: the bench sets ``rshunt=1e12``, a 1 Tohm shunt on every node, which gives those gates a DC path
 and draws about 1 pA at these voltages, against the 1 uA test currents of the on-resistance
 measurement. The bench at ff_cold now finishes in 1.6 CPU minutes.
+
+Model decks over their budget at ff_cold
+----------------------------------------
+
+The transistor part of the model bench took 446 CPU s at ff_cold against 360 s, while the other
+corners took 230 to 270 s. The coarse and sampling decks alone took 111 and 91 s there, against 27
+and 28 s at ff_hot.
+
+Cause: their operating points. ngspice's dynamic gmin stepping failed at ff_cold and its true gmin
+stepping then took thousands of Newton iterations before the transient began (7,373 of the coarse
+deck's 13,233).
+
+Fix: the coarse and sampling decks set ``gminsteps=0``, so ngspice goes to source stepping at once.
+The coarse errors came out the same to 1e-4 LSB and the sampling instant within 0.1 ps, at half and
+two fifths of the CPU of those decks. The core deck keeps gmin
+stepping, because with ``gminsteps=0`` its source stepping failed at tt and the pseudo-transient
+operating point that followed had not finished after 7 minutes. At the other corners the direct Newton
+iteration converges and the option does nothing. The deck times of two runs at ff_cold add up to about 358 s for the
+transistor part, just inside its 360 s.

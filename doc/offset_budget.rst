@@ -36,12 +36,47 @@ The difference d has three parts:
      - unbounded
      - below 0.01 LSB, neglected (from the .noise estimate of the comparator over a gain of 16)
 
-Every seed of the model must hold the spur, so d is held to three sigma: σ_d ≤ 0.096 LSB. With the
-5-bit trim, s is 0.239 LSB and the search residual alone has a sigma of 0.098 LSB, which uses up
-the whole budget whatever the comparator does. A search that leaves half a step (s = 0.12 LSB)
-leaves a sigma of 0.049 LSB, and then
+The specification fixes a 5-bit binary trim whose range must reach 3.5 LSB, so the step cannot be
+below 3.5 / 15.5 = 0.226 LSB, and it is 0.239 LSB on the circuit. The search stops each channel up to
+one step below its transition, so the two residuals alone differ by up to 0.239 LSB, which stays inside
+0.287 LSB. Comparator 16's offset comes on top of that and has no bound, so the spur can only be held
+on a share of the parts. With residuals spread evenly over one step and normal comparator offsets,
+``scripts/offset_yield.py`` (two million draws, seed 1) gives:
 
-    σ ≤ √(0.096² - 0.049²) / √2 = 0.058 LSB
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Comparator offset sigma (LSB)
+     - Sigma of the channel difference (LSB)
+     - Parts above -55 dBc (%)
+   * - 0
+     - 0.098
+     - 0
+   * - 0.030
+     - 0.106
+     - 0.18
+   * - 0.040
+     - 0.113
+     - 0.59
+   * - 0.050
+     - 0.121
+     - 1.29
+   * - 0.058
+     - 0.128
+     - 2.09
+   * - 0.066
+     - 0.135
+     - 3.10
+   * - 0.080
+     - 0.149
+     - 5.36
+
+The budget is 0.058 LSB sigma, at which about 2 % of the parts show a half-rate spur above -55 dBc
+after calibration. The model runs the same search through comparator 16 with an offset drawn for every
+comparator of every seed, and its 20 seeds at each corner show this yield directly (row
+``half_rate_spur``, which holds the worst seed). A 6-bit trim or a half-step bit would halve the
+residual, but the specification sets 5 bits, so neither is an option.
 
 DNL
 ---
@@ -104,5 +139,4 @@ The feed-through capacitors that keep the decision inside 1 ns at the slow cross
 offset source, so the next step is a comparator whose input common mode after the strobe does not rest
 on them. The preamp gain row leaves no room above 4.5.
 
-The half-step search that the budget assumes is not built either: the trim still has 5 bits and a
-step of up to 0.239 LSB. Both stay on the open-items list with their figures.
+The row ``comparator_offset`` stays at this budget and on the open-items list with these attempts.

@@ -6,17 +6,14 @@ if {[llength $argv] != 1} {
 }
 set root [lindex $argv 0]
 set logs [lsort [glob -nocomplain -type f [file join $root spec * * run.log]]]
-if {[llength $logs] == 0} {
+set deck_logs [lsort [glob -nocomplain -type f [file join $root spec * * * *.log]]]
+if {[llength $logs] + [llength $deck_logs] == 0} {
     puts stderr "cpu_report: no run logs under [file join $root spec]"
     exit 1
 }
 
-# Sum the analysis times that ngspice's rusage wrote in each run's log
-set benches {}
-set missing {}
-foreach log $logs {
-    set bench [file tail [file dirname [file dirname $log]]]
-    set run [file tail [file dirname $log]]
+# Read the analysis times that ngspice's rusage wrote in a log
+proc analysis_seconds {log} {
     set handle [open $log]
     set text [read $handle]
     close $handle
@@ -26,10 +23,37 @@ foreach log $logs {
         set seconds [expr {$seconds + $value}]
         incr found
     }
+    return [list $found $seconds]
+}
+
+# Sum them for each run: a deck's run.log, or the decks that a command bench runs in its subfolders
+set run_seconds {}
+set missing {}
+foreach log $logs {
+    set run [file dirname $log]
+    lassign [analysis_seconds $log] found seconds
     if {!$found} {
-        lappend missing "$bench/$run"
+        lappend missing "[file tail [file dirname $run]]/[file tail $run]"
         continue
     }
+    dict set run_seconds $run $seconds
+}
+foreach log $deck_logs {
+    lassign [analysis_seconds $log] found seconds
+    if {!$found} {
+        continue
+    }
+    set run [file dirname [file dirname $log]]
+    if {[dict exists $run_seconds $run]} {
+        set seconds [expr {[dict get $run_seconds $run] + $seconds}]
+    }
+    dict set run_seconds $run $seconds
+}
+
+set benches {}
+dict for {run seconds} $run_seconds {
+    set bench [file tail [file dirname $run]]
+    set name [file tail $run]
     if {![dict exists $benches $bench]} {
         dict set benches $bench [dict create runs 0 total 0.0 longest 0.0 where ""]
     }
@@ -38,7 +62,7 @@ foreach log $logs {
         set total [expr {$total + $seconds}]
         if {$seconds > $longest} {
             set longest $seconds
-            set where $run
+            set where $name
         }
     }
 }

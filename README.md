@@ -75,7 +75,7 @@ and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
 | SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.67 | 48.05 | 48.55 | 49.28 | 47.95 |
 | SNDR of an ideal quantizer at the fitted phase (dB) | | 48.77 | 49.51 | 49.24 | 49.38 | 49.00 |
 | SFDR (dB) | | 57.4 | 56.8 | 58.4 | 54.8 | 58.4 |
-| Half-rate spur at trim codes 16 and 16 (dBc) | | -68.0 | -68.0 | -58.5 | -74.0 | -64.6 |
+| fs/2 bin of the 64-sample record at trim codes 16 and 16, not the spur (dBc) | | -68.0 | -68.0 | -58.5 | -74.0 | -64.6 |
 | Fitted amplitude (LSB, 114.1 at the source) | | 111.4 | 111.2 | 111.6 | 110.9 | 112.3 |
 | Power, supply and reference pins (mW) | 8 at tt | 6.04 | 4.28 | 5.12 | 7.05 | 8.66 |
 | Samples with a bank not selecting exactly one segment | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -84,6 +84,10 @@ and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
 At 50 MS/s and tt the SNDR is 48.74 dB (stretch row, at least 42 dB), against 48.87 dB for an ideal
 quantizer, at 6.52 mW. Every corner lies within 1.5 dB of the ideal quantizer (design review F1). The
 fitted amplitude is 2 to 3 % under the source at every corner, a linear gain of the sampling path.
+The fs/2 bin of a 64-sample record is not the half-rate spur. Quantization leaves about 0.07 LSB sigma
+on the mean of each channel's 32 samples, so two channels with equal offsets give a bin near -64 dBc
+that scatters by several dB, as the -58.5 to -74.0 dBc above do (design review G4). The spur after calibration comes from the model's 4096-sample
+record below.
 
 ### Calibration, five mismatch seeds at tt (schematic)
 
