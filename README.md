@@ -64,7 +64,8 @@ ns) and the trim bench at ss_cold did not finish in its 10 minutes; runs outside
 drivers and the shunt gave 0.075 ns and a finished trim bench (below). The converter and block figures
 are from the schematics with the interpolation core extracted from its layout (tagged schematic +
 extracted core), the drawn core's own rows from the extracted core alone (extracted), and the rest from
-the schematics. The real-number model is not built yet, so no figure comes from it. The corners are tt
+the schematics. The real-number model's figures (tagged model) come from runs of its bench outside CI on
+the committed sources, one corner at a time (`signoff sim signoff/needle_interp.toml model`). The corners are tt
 (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold
 and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
 
@@ -135,6 +136,59 @@ Only ss_hot is in CI (0.066); the other corners come from runs outside CI of the
 budget and the changes tried are in the offset budget of the fine channels (`doc/`). The row is on the
 open-items list.
 
+### Real-number model (model, parameters from schematic + extracted core)
+
+The bench `model` simulates the blocks at the corner (the drawn core extracted, the rest schematic),
+writes their figures as the model's parameters, and runs the SystemVerilog model in `model/` under
+Icarus. Each of 20 fixed seeds draws an offset for every comparator from the sigma of the bench's own
+comparator array, calibrates both channels with `rtl/cal_ctrl.sv` through comparator 16 with the
+noise estimate, and then converts a 4096-sample sine at -1 dBFS and 8.0 MHz, a 4096-sample sine at
+19.99 MHz and a ramp of 32 samples a code. The 64-sample record is that of the converter bench, sampled
+at the instant that the bench measures on the transistors, with no mismatch and trim codes 16 and 16
+as in the converter bench. Worst seeds are printed.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Half-rate spur after calibration, worst of 20 seeds (dBc) | at most -55 | -55.56 | -55.36 | -55.39 | -55.85 | -55.32 |
+| Its seed, and its trim codes A and B | | 7, 15, 14 | 16, 15, 14 | 16, 15, 14 | 15, 15, 14 | 17, 14, 15 |
+| Seeds above -55 dBc | | 0 | 0 | 0 | 0 | 0 |
+| DNL, worst seed (LSB) | at most 0.5 | 0.219 | 0.219 | 0.219 | 0.219 | 0.281 |
+| Missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
+| INL, worst seed (LSB) | | 0.244 | 0.212 | 0.188 | 0.213 | 0.213 |
+| SFDR near Nyquist, worst seed (dBc) | 60, stretch | 55.26 | 55.33 | 55.36 | 56.13 | 55.31 |
+| SNDR of the 64-sample record (dB) | 45 at tt, stretch | 49.21 | 49.25 | 48.85 | 49.08 | 49.21 |
+| SNDR of the 4096-sample sine, no mismatch (dB) | | 48.82 | 48.84 | 48.82 | 48.78 | 48.77 |
+| Transistor part of the bench (CPU s) | budget 360 | 183 | 227 | 233 | 340 | 270 |
+
+The DNL comes from a ramp with 32 samples a code, so it is resolved to 1/32 LSB. The model's SNDR on
+the 64-sample record lies 0.54 dB above the transistors' 48.67 dB at tt (CI run of commit 57b326c; the
+converter bench has not changed since), inside the 1.5 dB of the agreement goal. The largest spur near
+Nyquist is the half-rate tone itself, so the stretch row sfdr_nyquist is missed by the same channel
+difference that the 5-bit trim leaves (open-items list). The ss_cold and ss_hot columns come from runs
+before the coarse and sampling decks skipped their gmin steps, which leaves their figures the same
+(failure notes).
+
+Parameters that the bench measured (the array of 64 comparators at one fixed seed with mismatch on;
+noise figures are estimates from `.noise` and from kT/C):
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Largest zero-crossing error, extracted core (LSB) | 0.112 | 0.089 | 0.076 | 0.118 | 0.097 |
+| Zero crossing of comparator 16, extracted core (LSB) | 0.077 | 0.061 | 0.063 | 0.056 | 0.089 |
+| Gain to the comparators, extracted core | 14.33 | 13.81 | 15.29 | 13.10 | 12.71 |
+| Comparator offset sigma at its pins (mV), at the channel input (LSB) | 2.88, 0.043 | 3.07, 0.048 | 3.45, 0.048 | 2.32, 0.038 | 2.92, 0.049 |
+| Comparator noise, estimate (uV rms) | 549 | 436 | 611 | 425 | 643 |
+| Sampling noise kT/C, estimate (uV rms) | 216 | 167 | 207 | 220 | 273 |
+| Largest coarse threshold error (LSB, overlap 8) | 2.18 | 1.07 | 1.48 | 1.46 | 3.61 |
+| Largest trim step (LSB) | 0.2388 | 0.2399 | 0.2392 | 0.2389 | 0.2391 |
+| Sampling instant after the clock's rise (ns) | 12.873 | 13.162 | 12.999 | 12.771 | 12.698 |
+
+The comparator alone gives 0.048 LSB sigma at ss_hot over 64 comparators, against 0.066 LSB over the
+five seeds of the row comparator_offset, which runs the whole midscale path. Five seeds scatter a sigma
+by a factor of 0.35 to 1.67, so the two agree. One-off runs of the array at seeds 2 and 3 gave 0.063
+and 0.057 LSB. The model draws every comparator from this sigma and leaves out the preamps' own
+residual mismatch, which the auto-zero stores.
+
 ### Blocks
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -151,6 +205,8 @@ open-items list.
 | Reference line settling to 0.1 LSB (ns) | at most 5 | 2.16 | 2.76 | 3.48 | 1.30 | 1.65 |
 | Ladder tap error (LSB) | at most 0.05 | 0.00001 | 0.00001 | 0.00007 | 0.00001 | 0.0009 |
 | Preamp gain into its interpolation load | 3 to 4.5 | 4.14 | 3.98 | 4.05 | 4.26 | 4.15 |
+| Preamp common-mode settling to 1 % of a current step (ns), outside CI | at most 5 | 3.84 | 3.98 | 4.52 | 2.74 | 3.06 |
+| Its decay ratio after the first overshoot, outside CI | at most 0.3 | 0.136 | 0.149 | 0.142 | 0.132 | 0.119 |
 | Coarse against fine sampling instant (ns) | at most 0.1 | 0.082; 0.016 outside CI with the wider rst1 drivers | 0.106; 0.075 outside CI with them | | | |
 | Comparator input noise, estimate from .noise (uV rms) | | 550 | 437 | 612 | 426 | 644 |
 
@@ -168,7 +224,9 @@ loading of the kit's models (7 to 12 s a run). The whole CI run took 275 CPU min
 aims at; this is on the open-items list. A short converter run of an older commit took 30.7 ms of CPU
 a Newton iteration on this machine on that day, against about 19 ms when its cost was first measured,
 so most of the rise against earlier runs is the machine's speed. The trim bench at ss_cold did not
-finish in that run; with the shunt it takes 0.6 CPU minutes (a run outside CI).
+finish in that run; with the shunt it takes 0.6 CPU minutes (a run outside CI). The model bench was not part of
+that run; its line below sums its runs outside CI, and its planted fault runs it at five corners
+again, so CI grows by about 45 CPU minutes.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
@@ -182,6 +240,8 @@ finish in that run; with the shunt it takes 0.6 CPU minutes (a run outside CI).
 | core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 7.5 | 2.2 |
 | trim | 4 corners, ss_cold not finished | 3.7 | 1.7 (ff_cold) |
 | comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.3 | |
+| model, transistor part, runs outside CI | 5 corners, one at a time | 20.9 | 5.7 (ff_cold) |
+| model, Icarus part, runs outside CI | 5 corners | 2.5 | 0.5 |
 
 ## Tools
 
@@ -211,8 +271,9 @@ print the zero-crossing error and the gain at ss_cold and ss_hot:
 and writes every table and the end of every log to `build/signoff/corners.md`, failures too; it takes
 about 200 CPU minutes and was not run whole for the results above. `make crossed` runs the block
 benches once at the crossed corners and writes `doc/crossed_corners.md`. `make cal` runs the start-up
-calibration on transistors and then fails with a message, because its part on the real-number model
-is not built yet, and `make datasheet` is not built yet and says so.
+calibration at tt on transistors (five mismatch seeds) and on the model (twenty seeds), and prints the
+trim codes and the offsets before and after of both. `make model` runs the model bench at one corner
+(`MODEL_CORNER`, default tt). `make datasheet` is not built yet and says so.
 
 ## Layout of the repository
 
@@ -221,10 +282,11 @@ is not built yet, and `make datasheet` is not built yet and says so.
 | `cells/` | xschem leaf cells with their symbols |
 | `netlist/` | SPICE levels above the leaves |
 | `benches/` | ngspice decks and their post scripts |
-| `measure/` | measurement code (decoding, spectra, zero crossings, trim) |
+| `measure/` | measurement code (decoding, spectra, zero crossings, trim, linearity, block figures of the model) |
 | `rtl/` | calibration logic |
+| `model/` | real-number SystemVerilog model, one block a file, its testbench and runner |
 | `layout/` | Magic script of the drawn interpolation core, and its picture |
-| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table |
+| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield |
 | `signoff/` | sign-off configurations (macro, drawn core, crossed corners), locked limits and open items |
 | `doc/` | design review, offset budget, crossed corners and design failure notes |
-| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
