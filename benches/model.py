@@ -155,11 +155,7 @@ def trim_figures(folder):
     given = spice_data.log_values(folder / "trim.log", ["bench_period", "bench_tstart", "bench_read", "bench_delta",
                                                          "bench_conversions", "bench_lsb"])
     columns = spice_data.table(folder / "trim.dat", ["time", "gp", "gn"])
-    count = int(given["bench_conversions"])
-    instants = given["bench_tstart"] + np.arange(count) * given["bench_period"] + given["bench_read"]
-    difference = (spice_data.sample(columns["time"], columns["gn"], instants)
-                  - spice_data.sample(columns["time"], columns["gp"], instants))
-    shift, _ = trim.shifts(difference[0], difference[1], given["bench_delta"], difference[2:])
+    shift, _ = trim.bench_shifts(given, columns)
     shift = shift / given["bench_lsb"]
     blocks.check_trim_direction(shift)
     return shift

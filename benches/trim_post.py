@@ -17,11 +17,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     given = spice_data.log_values(folder / "run.log", PARAMETERS)
     columns = spice_data.table(folder / "trim.dat", ["time", "gp", "gn"])
-    count = int(given["bench_conversions"])
-    instants = given["bench_tstart"] + np.arange(count) * given["bench_period"] + given["bench_read"]
-    difference = (spice_data.sample(columns["time"], columns["gn"], instants)
-                  - spice_data.sample(columns["time"], columns["gp"], instants))
-    shift, attenuation = trim.shifts(difference[0], difference[1], given["bench_delta"], difference[2:])
+    shift, attenuation = trim.bench_shifts(given, columns)
     step, reach = trim.figures(shift / given["bench_lsb"])
     print(f"step_lsb = {step:.4f}")
     print(f"range_lsb = {reach:.4f}")

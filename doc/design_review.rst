@@ -259,6 +259,9 @@ with the drawn core (commit bcfe71c).
      - The README labels the bin as not the spur. The model takes each channel's midscale offset
        without mismatch from its own core deck (the zero crossing of comparator 16 through the
        extracted core, the trim shift of the code and the comparator's mean offset), at each corner.
+       That deck leaves out the sampling switches' charge, so the model reads about +0.21 LSB at code
+       16 where the calibration bench without mismatch reads +0.08 LSB; the part is common to both
+       channels and does not reach the spur.
      - Model bench at every corner.
    * - G5
      - Each preamp's loads set its output common mode through the diode-connected pair from the

@@ -315,8 +315,8 @@ deck's 13,233).
 
 Fix: the coarse and sampling decks set ``gminsteps=0``, so ngspice goes to source stepping at once.
 The coarse errors came out the same to 1e-4 LSB and the sampling instant within 0.1 ps, at half and
-two fifths of the CPU of those decks. The core deck keeps gmin
-stepping, because with ``gminsteps=0`` its source stepping failed at tt and the pseudo-transient
-operating point that followed had not finished after 7 minutes. At the other corners the direct Newton
-iteration converges and the option does nothing. The deck times of two runs at ff_cold add up to about 358 s for the
-transistor part, just inside its 360 s.
+two fifths of the CPU of those decks. The core deck keeps gmin stepping, because with
+``gminsteps=0`` its source stepping failed at tt and the pseudo-transient operating point that
+followed had not finished after 7 minutes. At the other corners the direct Newton iteration
+converges and the option does nothing. The deck times of two runs at ff_cold add up to about 358 s
+for the transistor part, just inside its 360 s.

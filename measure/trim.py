@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from measure import spice_data
+
 CODES = 32
 
 
@@ -30,3 +32,16 @@ def figures(shift):
     if np.any(steps <= 0) and np.any(steps >= 0):
         raise ValueError("the shift is not monotonic over the codes")
     return float(np.max(np.abs(steps))), float(min(abs(shift[0]), abs(shift[-1])))
+
+
+def bench_shifts(given, columns):
+    """Shifts (in the unit of the bench's delta) and attenuation from a trim deck's conversions.
+
+    given holds the deck's bench_tstart, bench_period, bench_read, bench_conversions and bench_delta, and
+    columns its time, gp and gn.
+    """
+    count = int(given["bench_conversions"])
+    instants = given["bench_tstart"] + np.arange(count) * given["bench_period"] + given["bench_read"]
+    difference = (spice_data.sample(columns["time"], columns["gn"], instants)
+                  - spice_data.sample(columns["time"], columns["gp"], instants))
+    return shifts(difference[0], difference[1], given["bench_delta"], difference[2:])

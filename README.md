@@ -85,10 +85,11 @@ and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
 At 50 MS/s and tt the SNDR is 48.74 dB (stretch row, at least 42 dB), against 48.87 dB for an ideal
 quantizer, at 6.52 mW. Every corner lies within 1.5 dB of the ideal quantizer (design review F1). The
 fitted amplitude is 2 to 3 % under the source at every corner, a linear gain of the sampling path.
+
 The fs/2 bin of a 64-sample record is not the half-rate spur. Quantization leaves about 0.07 LSB sigma
 on the mean of each channel's 32 samples, so two channels with equal offsets give a bin near -64 dBc
-that scatters by several dB, as the -58.5 to -74.0 dBc above do (design review G4). The spur after calibration comes from the model's 4096-sample
-record below.
+that scatters by several dB, as the -58.5 to -74.0 dBc above do (design review G4). The spur after
+calibration comes from the model's 4096-sample records below.
 
 ### Calibration, five mismatch seeds at tt (schematic)
 
@@ -158,15 +159,23 @@ as in the converter bench. Worst seeds are printed.
 | SFDR near Nyquist, worst seed (dBc) | 60, stretch | 55.26 | 55.33 | 55.36 | 56.13 | 55.31 |
 | SNDR of the 64-sample record (dB) | 45 at tt, stretch | 49.21 | 49.25 | 48.85 | 49.08 | 49.21 |
 | SNDR of the 4096-sample sine, no mismatch (dB) | | 48.82 | 48.84 | 48.82 | 48.78 | 48.77 |
-| Transistor part of the bench (CPU s) | budget 360 | 183 | 227 | 233 | 340 | 270 |
+| Transistor part of the bench (CPU s) | budget 360 | 183 | 227 | 233 | 340, about 358 as committed | 270 |
+
+`make cal` prints both calibrations at tt. On the model, 20 seeds end at trim codes 14 to 15 with
+residuals of -0.26 to +0.02 LSB; on transistors, five seeds end at codes 15 and 16 (table above). The
+model's midscale offset before calibration is about +0.21 LSB at code 16 without mismatch, against
++0.08 LSB on the calibration bench without mismatch (review of commit bcfe71c), because its core deck
+drives the bottom plates straight and leaves out the sampling switches' charge. That part is the same
+in both channels, so it moves the codes that the search finds but not the half-rate spur.
 
 The DNL comes from a ramp with 32 samples a code, so it is resolved to 1/32 LSB. The model's SNDR on
 the 64-sample record lies 0.54 dB above the transistors' 48.67 dB at tt (CI run of commit 57b326c; the
 converter bench has not changed since), inside the 1.5 dB of the agreement goal. The largest spur near
 Nyquist is the half-rate tone itself, so the stretch row sfdr_nyquist is missed by the same channel
-difference that the 5-bit trim leaves (open-items list). The ss_cold and ss_hot columns come from runs
-before the coarse and sampling decks skipped their gmin steps, which leaves their figures the same
-(failure notes).
+difference that the 5-bit trim leaves (open-items list). The ss_cold, ss_hot and ff_hot columns come from runs
+before the coarse and sampling decks skipped their gmin steps, and the ff_cold column from a run in
+which the core deck skipped them too, which leaves every figure the same (failure notes) but not the
+CPU time.
 
 Parameters that the bench measured (the array of 64 comparators at one fixed seed with mismatch on;
 noise figures are estimates from `.noise` and from kT/C):
