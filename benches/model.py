@@ -73,7 +73,7 @@ def prepare(name, folder, places):
 
 
 def run_all(run, places):
-    """Run every deck with ngspice, at most PARALLEL at once; returns each deck's CPU and analysis seconds."""
+    """Run every deck with ngspice, at most PARALLEL at once; returns each deck's CPU seconds and the analysis seconds that ngspice reports."""
     waiting, running, cost = list(ORDER), {}, {}
     while waiting or running:
         while waiting and len(running) < PARALLEL:
@@ -105,7 +105,7 @@ def run_all(run, places):
             detail = errors[0] if errors else f"exit status {process.returncode}"
             raise RuntimeError(f"deck {name} failed ({detail}); see {run / name / (name + '.log')}")
         cost[name] = (cpu, float(analysis[-1]))
-        progress(f"{name} done: {cpu:.1f} CPU s, of which ngspice analysis {float(analysis[-1]):.1f} s")
+        progress(f"{name} done: {cpu:.1f} CPU s; ngspice reports {float(analysis[-1]):.1f} s of analysis")
     return cost
 
 

@@ -237,7 +237,10 @@ with the drawn core (commit bcfe71c).
        converter's CPU but moved comparator inputs by up to 0.19 LSB; a clock without breakpoints moved
        codes by up to 11; fewer runs side by side saved 8.6 % an iteration, within the scatter. The
        model's coarse and sampling decks skip the failing gmin steps of their operating point (same
-       figures, half the CPU of those decks at ff_cold). Open, on the open-items list.
+       figures, half the CPU of those decks at ff_cold). The CI run of commit cb7cded, with the model
+       bench, took 198.8 CPU minutes and 31 minutes of wall time; its converter corners cost 98 CPU
+       minutes against 153 for the same deck in the run of 57b326c, a scatter of the machine's speed
+       larger than the margin. Open, on the open-items list.
      - CPU table that CI prints after each sign-off run (scripts/cpu_report.tcl, command benches
        included).
    * - G2

@@ -55,40 +55,36 @@ the rising edge that follows its sample, and its fine bits half a period after t
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 57b326c (2026-12-20), unless a
-line says otherwise. The committed sources differ from that commit in three ways that came after it:
-the stage-1 reset switches are back at 3 um after a run with 1 um (commit d2c1f4b), the final drivers of
-the fine rst1 lines are 1.7 times wider, and the trim bench puts a 1 Tohm shunt on every node for its
-operating point. In that run the coarse against fine sampling instant at ss_cold was 0.106 ns (row 0.1
-ns) and the trim bench at ss_cold did not finish in its 10 minutes; runs outside CI with the wider
-drivers and the shunt gave 0.075 ns and a finished trim bench (below). The converter and block figures
-are from the schematics with the interpolation core extracted from its layout (tagged schematic +
-extracted core), the drawn core's own rows from the extracted core alone (extracted), and the rest from
-the schematics. The real-number model's figures (tagged model) come from runs of its bench outside CI on
-the committed sources, one corner at a time (`signoff sim signoff/needle_interp.toml model`). The corners are tt
-(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold
-and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
+Every figure below comes from one run, `.ci/run` on a clean clone of commit cb7cded (2026-12-20, 31
+minutes of wall time on 8 cores), unless a line says otherwise. The converter and block figures are from
+the schematics with the interpolation core extracted from its layout (tagged schematic + extracted core),
+the drawn core's own rows from the extracted core alone (extracted), and the rest from the schematics.
+The real-number model's figures are tagged model; its parameters come from block decks that the same
+bench runs on the schematics and the extracted core. The corners are tt (1.8 V, 27 C), ss_cold and
+ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C
+and 85 C, resistors and capacitors low).
 
 ### Whole converter (schematic + extracted core)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.67 | 48.05 | 48.55 | 49.28 | 47.95 |
-| SNDR of an ideal quantizer at the fitted phase (dB) | | 48.77 | 49.51 | 49.24 | 49.38 | 49.00 |
-| SFDR (dB) | | 57.4 | 56.8 | 58.4 | 54.8 | 58.4 |
-| fs/2 bin of the 64-sample record at trim codes 16 and 16, not the spur (dBc) | | -68.0 | -68.0 | -58.5 | -74.0 | -64.6 |
-| Fitted amplitude (LSB, 114.1 at the source) | | 111.4 | 111.2 | 111.6 | 110.9 | 112.3 |
-| Power, supply and reference pins (mW) | 8 at tt | 6.04 | 4.28 | 5.12 | 7.05 | 8.66 |
+| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.47 | 47.90 | 48.82 | 48.03 | 47.77 |
+| SNDR of an ideal quantizer at the fitted phase (dB) | | 48.89 | 49.38 | 48.89 | 48.99 | 49.00 |
+| SFDR (dB) | | 56.1 | 57.4 | 57.9 | 57.2 | 56.5 |
+| fs/2 bin of the 64-sample record at trim codes 16 and 16, not the spur (dBc) | | -62.0 | none | -74.0 | none | -62.1 |
+| Fitted amplitude (LSB, 114.1 at the source) | | 110.7 | 111.4 | 110.9 | 110.2 | 112.1 |
+| Power, supply and reference pins (mW) | 8 at tt | 6.03 | 4.28 | 5.12 | 7.04 | 8.66 |
 | Samples with a bank not selecting exactly one segment | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bubbles in the coarse and fine thermometers, fine codes out of the window | | 0 | 0 | 0 | 0 | 0 |
 
-At 50 MS/s and tt the SNDR is 48.74 dB (stretch row, at least 42 dB), against 48.87 dB for an ideal
+At 50 MS/s and tt the SNDR is 48.57 dB (stretch row, at least 42 dB), against 48.89 dB for an ideal
 quantizer, at 6.52 mW. Every corner lies within 1.5 dB of the ideal quantizer (design review F1). The
-fitted amplitude is 2 to 3 % under the source at every corner, a linear gain of the sampling path.
+fitted amplitude is 1.8 to 3.4 % under the source at every corner, a linear gain of the sampling path.
 
 The fs/2 bin of a 64-sample record is not the half-rate spur. Quantization leaves about 0.07 LSB sigma
 on the mean of each channel's 32 samples, so two channels with equal offsets give a bin near -64 dBc
-that scatters by several dB, as the -58.5 to -74.0 dBc above do (design review G4). The spur after
+that scatters by several dB, as the bins above do, from -62.1 dBc to none at all where the two
+channels' sums come out equal (design review G4). The spur after
 calibration comes from the model's 4096-sample records below.
 
 ### Calibration, five mismatch seeds at tt (schematic)
@@ -105,9 +101,8 @@ LSB, read by the bench's probe to 1/32 LSB before and after the search.
 | 4 | 0.109 | 0.016 | 0.094 | 15 | 15 | -0.141 | -0.234 | 0.094 |
 | 5 | -0.078 | 0.109 | 0.188 | 16 | 15 | -0.078 | -0.109 | 0.031 |
 
-This table comes from a run of the calibration bench outside CI on the committed sources, with the
-wider rst1 drivers. Every seed passes the bench's own check that the figures before and after agree
-through the trim codes. In the CI run of commit 57b326c, before the drivers were widened, seed 5 failed
+A run of the calibration bench outside CI on the same sources gave the same table. Every seed passes
+the bench's own check that the figures before and after agree through the trim codes. In the CI run of commit 57b326c, before the drivers were widened, seed 5 failed
 that check on channel A (-0.109 LSB before, +0.078 LSB after at the same code 16), and before the
 stage-1 reset of each unit seed 3 failed it on channel B; the failure notes give what was found (the
 share of the sampling-switch charge on one channel's bottom plates shifted during the search). The cause
@@ -159,7 +154,7 @@ as in the converter bench. Worst seeds are printed.
 | SFDR near Nyquist, worst seed (dBc) | 60, stretch | 55.26 | 55.33 | 55.36 | 56.13 | 55.31 |
 | SNDR of the 64-sample record (dB) | 45 at tt, stretch | 49.21 | 49.25 | 48.85 | 49.08 | 49.21 |
 | SNDR of the 4096-sample sine, no mismatch (dB) | | 48.82 | 48.84 | 48.82 | 48.78 | 48.77 |
-| Transistor part of the bench (CPU s) | budget 360 | 183 | 227 | 233 | 340, about 358 as committed | 270 |
+| Transistor part of the bench (CPU s) | budget 360 | 182 | 184 | 178 | 261 | 211 |
 
 `make cal` prints both calibrations at tt. On the model, 20 seeds end at trim codes 14 to 15 with
 residuals of -0.26 to +0.02 LSB; on transistors, five seeds end at codes 15 and 16 (table above). The
@@ -168,14 +163,12 @@ model's midscale offset before calibration is about +0.21 LSB at code 16 without
 drives the bottom plates straight and leaves out the sampling switches' charge. That part is the same
 in both channels, so it moves the codes that the search finds but not the half-rate spur.
 
-The DNL comes from a ramp with 32 samples a code, so it is resolved to 1/32 LSB. The model's SNDR on
-the 64-sample record lies 0.54 dB above the transistors' 48.67 dB at tt (CI run of commit 57b326c; the
-converter bench has not changed since), inside the 1.5 dB of the agreement goal. The largest spur near
-Nyquist is the half-rate tone itself, so the stretch row sfdr_nyquist is missed by the same channel
-difference that the 5-bit trim leaves (open-items list). The ss_cold, ss_hot and ff_hot columns come from runs
-before the coarse and sampling decks skipped their gmin steps, and the ff_cold column from a run in
-which the core deck skipped them too, which leaves every figure the same (failure notes) but not the
-CPU time.
+The DNL comes from a ramp with 32 samples a code, so it is resolved to 1/32 LSB. The worst DNL is
+0.281 LSB at ff_hot, seed 17, and the worst spur -55.32 dBc at ff_hot, seed 17. The model's SNDR on the
+64-sample record lies 0.74 dB above the transistors' 48.47 dB at tt in the same run, inside the 1.5 dB
+of the agreement goal (model_agreement_db). The largest spur near Nyquist is the half-rate tone itself,
+so the stretch row sfdr_nyquist is missed by the same channel difference that the 5-bit trim leaves
+(open-items list). Runs of the bench outside CI, one corner at a time, gave the same figures.
 
 Parameters that the bench measured (the array of 64 comparators at one fixed seed with mismatch on;
 noise figures are estimates from `.noise` and from kT/C):
@@ -202,21 +195,21 @@ residual mismatch, which the auto-zero stores.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Trim step (LSB) | at most 0.25 | 0.2390 | 0.2392, outside CI | 0.2391 | 0.2390 | 0.2389 |
-| Trim range, smaller end (LSB) | at least 3.5 | 3.699 | 3.699, outside CI | 3.699 | 3.698 | 3.698 |
+| Trim step (LSB) | at most 0.25 | 0.2390 | 0.2392 | 0.2389 | 0.2388 | 0.2395 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.698 | 3.699 | 3.699 | 3.698 | 3.698 |
 | Bias start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 |
 | Latch flips in 20 ns of comparator reset | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | 0 | 0 | 0 | 0 |
 | 1 mV decision time (ps) | | 661 | 919 | 922 | 504 | 581 |
 | Kickback at the pins, single-ended and differential (mV) | | 337, 3.4 | 305, 2.1 | 334, 1.8 | 317, 6.3 | 351, 5.1 |
-| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.014 | 0.036 | 0.084 | | |
+| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.008 | 0.026 | 0.078 | | |
 | Mid-rail switch on-resistance, 0.5 to 1.25 V (kohm) | at most 5 | 0.82 | 0.99 | 1.27 | 0.51 | 0.76 |
 | Reference line settling to 0.1 LSB (ns) | at most 5 | 2.16 | 2.76 | 3.48 | 1.30 | 1.65 |
 | Ladder tap error (LSB) | at most 0.05 | 0.00001 | 0.00001 | 0.00007 | 0.00001 | 0.0009 |
 | Preamp gain into its interpolation load | 3 to 4.5 | 4.14 | 3.98 | 4.05 | 4.26 | 4.15 |
-| Preamp common-mode settling to 1 % of a current step (ns), outside CI | at most 5 | 3.84 | 3.98 | 4.52 | 2.74 | 3.06 |
-| Its decay ratio after the first overshoot, outside CI | at most 0.3 | 0.136 | 0.149 | 0.142 | 0.132 | 0.119 |
-| Coarse against fine sampling instant (ns) | at most 0.1 | 0.082; 0.016 outside CI with the wider rst1 drivers | 0.106; 0.075 outside CI with them | | | |
+| Preamp common-mode settling to 1 % of a current step (ns) | at most 5 | 3.84 | 3.98 | 4.52 | 2.74 | 3.06 |
+| Its decay ratio after the first overshoot | at most 0.3 | 0.136 | 0.149 | 0.142 | 0.132 | 0.119 |
+| Coarse against fine sampling instant (ns) | at most 0.1 | 0.016 | 0.075 | | | |
 | Comparator input noise, estimate from .noise (uV rms) | | 550 | 437 | 612 | 426 | 644 |
 
 The crossed corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the
@@ -228,29 +221,27 @@ list.
 ### Simulation cost
 
 CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log, which leaves out the
-loading of the kit's models (7 to 12 s a run). The whole CI run took 275 CPU minutes (user time of
-`.ci/run`) and 42 minutes of wall time, over the 200 CPU minutes and well over the 30 minutes that CI
-aims at; this is on the open-items list. A short converter run of an older commit took 30.7 ms of CPU
-a Newton iteration on this machine on that day, against about 19 ms when its cost was first measured,
-so most of the rise against earlier runs is the machine's speed. The trim bench at ss_cold did not
-finish in that run; with the shunt it takes 0.6 CPU minutes (a run outside CI). The model bench was not part of
-that run; its line below sums its runs outside CI, and its planted fault runs it at five corners
-again, so CI grows by about 45 CPU minutes.
+loading of the kit's models (7 to 12 s a run). The whole CI run took 198.8 CPU minutes (196.1 user and
+2.7 system, the children of `.ci/run`) and 31 minutes of wall time, just under the 200 CPU minutes. The
+CI run of commit 57b326c, before the model bench, took 275 CPU minutes and 42 minutes, with its converter
+corners at 153 CPU minutes against 98 here for the same converter deck: a converter Newton iteration has
+cost between 19 and 31 ms on this machine on different days, so the margin of this run lies inside that
+scatter and the budget stays on the open-items list. The planted faults, the build and the tests make up
+the 20 CPU minutes that the table leaves out.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| converter | 5 corners | 152.6 | 38.7 (ff_cold) |
-| cal | 5 seeds at tt | 47.9 | 9.9 |
-| converter50 | tt | 27.4 | 27.4 |
-| comparator_offset | 5 seeds at ss_hot | 9.6 | 2.0 |
-| switches | 5 corners | 6.6 | 1.5 (tt) |
-| history | tt, ss_cold, ss_hot | 5.9 | 2.0 (ss_cold) |
-| sampling | tt, ss_cold | 4.4 | 2.3 (ss_cold) |
-| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 7.5 | 2.2 |
-| trim | 4 corners, ss_cold not finished | 3.7 | 1.7 (ff_cold) |
-| comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.3 | |
-| model, transistor part, runs outside CI | 5 corners, one at a time | 20.9 | 5.7 (ff_cold) |
-| model, Icarus part, runs outside CI | 5 corners | 2.5 | 0.5 |
+| converter | 5 corners | 97.9 | 25.5 (ff_cold) |
+| cal | 5 seeds at tt | 24.3 | 5.3 (seed 5) |
+| model, its block decks (the Icarus part adds about 0.5 a corner) | 5 corners | 17.9 | 4.8 (ff_cold) |
+| converter50 | tt | 16.6 | 16.6 |
+| comparator_offset | 5 seeds at ss_hot | 6.1 | 1.3 |
+| history | tt, ss_cold, ss_hot | 4.1 | 1.4 (ss_cold) |
+| switches | 5 corners | 3.1 | 0.7 (ff_cold) |
+| sampling | tt, ss_cold | 3.0 | 1.5 (ss_cold) |
+| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 4.2 | 1.5 (ss_hot) |
+| trim | 5 corners | 1.2 | 0.3 (ff_cold) |
+| comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.2 | |
 
 ## Tools
 
