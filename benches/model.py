@@ -15,6 +15,13 @@ sys.path.insert(0, str(ROOT))
 from measure import blocks, interp, spice_data, trim  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
+
+# Decks taken whole from the project's benches, so that the model measures the circuit that those benches
+# judge. The core bench's levels are all needed: every other level moved the crossings by up to 0.021 LSB,
+# and pulse sources with longer steps by 0.017 LSB (schematic, ss_cold).
+BENCH_DECKS = {"core": ROOT / "benches" / "core.sp"}
+_REPOSITORY_LEVEL = re.compile(r"^\.include \.\./netlist/(\w+)\.spice\s*$")
+_SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 RUNNER = ROOT / "model" / "run_model.py"
 
 # Longest first, two at once
@@ -47,10 +54,29 @@ def mismatch_header(header, folder):
     return copy
 
 
+def from_bench(path, netlist):
+    """A bench deck with the header and the netlist first, as the sign-off runs place them, its levels of the
+    repository's netlist included from the repository, and any level that the netlist holds left out (the
+    netlist holds interp_core as extracted from its layout, which the schematic level would replace)."""
+    held = {name.lower() for name in _SUBCIRCUIT.findall(Path(netlist).read_text(errors="replace"))}
+    lines = path.read_text().splitlines()
+    deck = [lines[0], ".include HEADER", ".include NETLIST"]
+    for line in lines[1:]:
+        match = _REPOSITORY_LEVEL.match(line)
+        if match and match[1].lower() in held:
+            continue
+        deck.append(f".include ROOT/netlist/{match[1]}.spice" if match else line)
+    return deck
+
+
 def prepare(name, folder, places):
     """The deck with its include lines pointed at the header, the netlist and the repository."""
+    if name in BENCH_DECKS:
+        source = from_bench(BENCH_DECKS[name], places["NETLIST"])
+    else:
+        source = (DECKS / f"{name}.sp").read_text().splitlines()
     lines = []
-    for line in (DECKS / f"{name}.sp").read_text().splitlines():
+    for line in source:
         if line.startswith(".include "):
             target = line.split(None, 1)[1].strip()
             if target in places:
@@ -110,18 +136,9 @@ def run_all(run, places):
 
 
 def core_figures(folder):
-    given = spice_data.log_values(folder / "core.log", ["bench_period", "bench_tstart", "bench_read",
-                                                         "bench_first_level", "bench_levels", "bench_lsb"])
-    count = int(given["bench_levels"])
-    names = [f"a4{side}{j}" for j in range(blocks.FINE_COMPARATORS) for side in "pn"]
-    columns = spice_data.table(folder / "core.dat", ["time"] + names)
-    levels = given["bench_first_level"] + np.arange(count)
-    instants = given["bench_tstart"] + np.arange(count) * given["bench_period"] + given["bench_read"]
-    differences = np.column_stack([spice_data.sample(columns["time"], columns[f"a4p{j}"], instants)
-                                   - spice_data.sample(columns["time"], columns[f"a4n{j}"], instants)
-                                   for j in range(blocks.FINE_COMPARATORS)])
-    crossings = interp.zero_crossings(levels, differences)
-    gain = interp.slope(levels, differences[:, 16], 16) / given["bench_lsb"]
+    given = spice_data.log_values(folder / "core.log", interp.BENCH_PARAMETERS)
+    columns = spice_data.table(folder / "core.dat", interp.bench_columns())
+    crossings, gain = interp.bench_crossings(given, columns)
     return crossings - np.arange(blocks.FINE_COMPARATORS), gain
 
 

@@ -238,11 +238,11 @@ with the drawn core (commit bcfe71c).
        codes by up to 11; fewer runs side by side saved 8.6 % an iteration, within the scatter. The
        model's coarse and sampling decks skip the failing gmin steps of their operating point (same
        figures, half the CPU of those decks at ff_cold). The CI run of commit cb7cded, with the model
-       bench, took 198.8 CPU minutes and 31 minutes of wall time; its converter corners cost 98 CPU
-       minutes against 153 for the same deck in the run of 57b326c, a scatter of the machine's speed
-       larger than the margin. Open, on the open-items list.
-     - CPU table that CI prints after each sign-off run (scripts/cpu_report.tcl, command benches
-       included).
+       bench, took 198.8 CPU minutes and 31 minutes of wall time; its converter corners took 98 minutes
+       of analysis against 153 for the same deck in the run of 57b326c, a scatter of the machine's speed
+       and load larger than the margin. Open, on the open-items list.
+     - The CPU time of the whole run (`times` in the CI log), and the table of analysis time of every
+       bench that CI prints after each sign-off run (scripts/cpu_report.tcl, command benches included).
    * - G2
      - With the 5-bit trim the search leaves the channels up to one step (0.239 LSB) apart, and
        comparator 16's offset comes on top, so no comparator offset holds -55 dBc on every part. The
@@ -260,8 +260,9 @@ with the drawn core (commit bcfe71c).
        leaves on a mean of 32 samples, so that bin shows no channel offset.
      - Misleads the datasheet
      - The README labels the bin as not the spur. The model takes each channel's midscale offset
-       without mismatch from its own core deck (the zero crossing of comparator 16 through the
-       extracted core, the trim shift of the code and the comparator's mean offset), at each corner.
+       without mismatch from the core bench's deck, which the model bench runs itself (the zero
+       crossing of comparator 16 through the extracted core, the trim shift of the code and the
+       comparator's mean offset), at each corner.
        That deck leaves out the sampling switches' charge, so the model reads about +0.21 LSB at code
        16 where the calibration bench without mismatch reads +0.08 LSB; the part is common to both
        channels and does not reach the spur.

@@ -320,3 +320,18 @@ two fifths of the CPU of those decks. The core deck keeps gmin stepping, because
 followed had not finished after 7 minutes. At the other corners the direct Newton iteration
 converges and the option does nothing. The deck times of two runs at ff_cold add up to about 358 s
 for the transistor part, just inside its 360 s.
+
+Bench cost table read wall time as CPU time
+-------------------------------------------
+
+The table that CI prints after each sign-off run was headed "CPU min", but ngspice's rusage line
+"Total analysis time" comes from the wall clock. A probe deck alone gave 196.5 s of analysis for
+196.5 CPU s; with a busy loop on its core for its first 30 s it gave 208.0 s for 188.4 CPU s. In the
+model bench, whose command reads each deck's CPU time from the operating system, the core deck at tt
+reported 79.7 s of analysis for 71.9 CPU s with another deck beside it.
+
+Cause: ngspice has no CPU figure of its own in rusage, and the report took the analysis time for one.
+
+Fix: the table is headed as analysis time and says how it relates to CPU time; the CPU time of a whole
+CI run is the `times` line of .ci/run, which the CPU budget is judged on. Per-run CPU time of the decks
+that the sign-off command runs is not logged.

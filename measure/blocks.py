@@ -21,6 +21,7 @@ NAMES = (["lsb_mv", "temp_c"]
 
 _ARRAY_LINE = re.compile(r"^\s*comparator_(\d+)\s*=(.*)$")
 _PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+_PLAIN_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 def rising_edges(time, values, level):
@@ -133,10 +134,10 @@ def write_params(path, values, comments=()):
 def read_params(path):
     """Parameters of a file written by write_params; a missing, repeated, unknown or non-numeric one is an error."""
     path = Path(path)
-    if not path.exists():
+    if not path.is_file():
         raise ValueError(f"{path} is missing")
     values = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         match = _PARAMETER_LINE.match(line)
@@ -146,14 +147,10 @@ def read_params(path):
         if name not in NAMES:
             raise ValueError(f"{path}:{number}: unknown name {name}")
         if name in values:
-            raise ValueError(f"{path}:{number}: {name} is repeated")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {name} is not a number: {match[2]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: {name} is not a number: {match[2]!r}")
-        values[name] = value
+            raise ValueError(f"{path}:{number}: {name} is given twice")
+        if not _PLAIN_NUMBER.match(match[2]):
+            raise ValueError(f"{path}:{number}: {name} is not a plain number: {match[2]!r}")
+        values[name] = float(match[2])
     missing = [name for name in NAMES if name not in values]
     if missing:
         raise ValueError(f"{path} does not give {', '.join(missing)}")

@@ -2,6 +2,13 @@
 
 import numpy as np
 
+from measure import spice_data
+
+COMPARATORS = 33
+
+# What a core deck prints for bench_crossings
+BENCH_PARAMETERS = ["bench_period", "bench_tstart", "bench_read", "bench_first_level", "bench_levels", "bench_lsb"]
+
 
 def zero_crossings(levels, differences):
     """Input level (LSB) at which each comparator input crosses zero, rising, by linear interpolation.
@@ -40,3 +47,25 @@ def slope(levels, values, at):
     if index < 0 or index + 1 >= len(levels):
         raise ValueError(f"level {at} lies outside the levels")
     return (values[index + 1] - values[index]) / (levels[index + 1] - levels[index])
+
+
+def bench_crossings(given, columns):
+    """Zero crossings (LSB) of the 33 comparator inputs, and the gain at comparator 16, from a core deck.
+
+    given holds the deck's bench_period, bench_tstart, bench_read, bench_first_level, bench_levels and
+    bench_lsb, and columns its time and the inputs a4pJ and a4nJ.
+    """
+    count = int(given["bench_levels"])
+    levels = given["bench_first_level"] + np.arange(count)
+    instants = given["bench_tstart"] + np.arange(count) * given["bench_period"] + given["bench_read"]
+    differences = np.column_stack([spice_data.sample(columns["time"], columns[f"a4p{j}"], instants)
+                                   - spice_data.sample(columns["time"], columns[f"a4n{j}"], instants)
+                                   for j in range(COMPARATORS)])
+    crossings = zero_crossings(levels, differences)
+    gain = slope(levels, differences[:, 16], 16) / given["bench_lsb"]
+    return crossings, gain
+
+
+def bench_columns():
+    """Names of the columns that bench_crossings reads."""
+    return ["time"] + [f"a4{side}{j}" for j in range(COMPARATORS) for side in "pn"]

@@ -2,7 +2,6 @@
 """Real-number model runner"""
 
 import math
-import re
 import resource
 import subprocess
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import adc, linearity  # noqa: E402
+from measure import adc, blocks, linearity  # noqa: E402
 
 USAGE = "usage: run_model.py PARAMS_FILE RUN_FOLDER [--seeds N]"
 
@@ -38,15 +37,8 @@ PERIOD_NS = 25.0
 # The specification's limit on the half-rate spur, for the count of seeds that miss it
 SPUR_LIMIT_DBC = -55.0
 
-NAMES = (["lsb_mv", "temp_c"] + [f"zc_error_{j}" for j in range(33)] + ["core_gain"]
-         + [f"coarse_error_{k}" for k in range(15)] + ["coarse_gain"] + [f"trim_shift_{k}" for k in range(TRIM_CODES)]
-         + ["comparator_offset_sigma_mv", "comparator_offset_mean_mv", "comparator_noise_uv", "sampling_noise_uv",
-            "sample_delay_ns"])
 POSITIVE = ["lsb_mv", "core_gain", "coarse_gain"]
 NOT_NEGATIVE = ["comparator_offset_sigma_mv", "comparator_noise_uv", "sampling_noise_uv"]
-
-_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-_NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 CALIBRATION_COLUMNS = ["seed", "trim_a", "trim_b", "before_a_lsb", "before_b_lsb", "residual_a_lsb",
                        "residual_b_lsb"]
@@ -64,28 +56,11 @@ def progress(text):
 
 
 def read_parameters(path):
-    """Every parameter of the model once, as a plain number."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"the parameter file {path} is missing")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        match = _LINE.match(line)
-        if not match:
-            raise ModelError(f"{path}, line {number}: not 'name = value': {line!r}")
-        name, text = match[1], match[2]
-        if name not in NAMES:
-            raise ModelError(f"{path}, line {number}: unknown name {name}")
-        if name in found:
-            raise ModelError(f"{path}, line {number}: {name} is given twice")
-        if not _NUMBER.match(text):
-            raise ModelError(f"{path}, line {number}: {name} is not a plain number: {text!r}")
-        found[name] = float(text)
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise ModelError(f"{path} does not give {', '.join(missing)}")
+    """Every parameter of the model once, as a plain number, inside the range that the model can use."""
+    try:
+        found = blocks.read_params(path)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
     for name in POSITIVE:
         if found[name] <= 0:
             raise ModelError(f"{path}: {name} = {found[name]} must be positive")

@@ -1,4 +1,6 @@
-# CPU time of the bench runs
+# Analysis time of the bench runs, as ngspice's rusage reports it in each run's log. ngspice takes it
+# from the wall clock: it equals the run's CPU time on a core of its own and exceeds it when runs share
+# cores. The CPU time of a whole CI run is the `times` line of .ci/run.
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/cpu_report.tcl OUT_FOLDER"
@@ -68,7 +70,7 @@ dict for {run seconds} $run_seconds {
 }
 
 # Print a table in minutes
-puts [format "%-18s %5s %12s %12s  %s" bench runs "CPU min" "longest" "at"]
+puts [format "%-18s %5s %12s %12s  %s" bench runs "analysis min" "longest" "at"]
 set sum 0.0
 dict for {bench entry} $benches {
     dict with entry {
@@ -78,5 +80,5 @@ dict for {bench entry} $benches {
 }
 puts [format "%-18s %5s %12.2f" total "" [expr {$sum / 60}]]
 if {[llength $missing]} {
-    puts "no CPU time in the log of: [join $missing {, }]"
+    puts "no analysis time in the log of: [join $missing {, }]"
 }

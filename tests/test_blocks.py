@@ -148,7 +148,7 @@ class ParameterFile(unittest.TestCase):
                 blocks.write_params(Path(folder) / "p.txt", values)
 
     def test_bad_files_fail(self):
-        for case, message in (("model_params_repeated.txt", "repeated"), ("model_params_missing.txt", "core_gain"),
+        for case, message in (("model_params_repeated.txt", "twice"), ("model_params_missing.txt", "core_gain"),
                               ("model_params_nan.txt", "zc_error_1"), ("model_params_garbled.txt", "zc_error_5"),
                               ("no_such_file.txt", "missing")):
             with self.subTest(case=case), self.assertRaisesRegex(ValueError, message):

@@ -134,8 +134,9 @@ open-items list.
 
 ### Real-number model (model, parameters from schematic + extracted core)
 
-The bench `model` simulates the blocks at the corner (the drawn core extracted, the rest schematic),
-writes their figures as the model's parameters, and runs the SystemVerilog model in `model/` under
+The bench `model` simulates the blocks at the corner (the drawn core extracted, the rest schematic;
+the core through the core bench's own deck, the others through short decks in `benches/model/`), writes
+their figures as the model's parameters, and runs the SystemVerilog model in `model/` under
 Icarus. Each of 20 fixed seeds draws an offset for every comparator from the sigma of the bench's own
 comparator array, calibrates both channels with `rtl/cal_ctrl.sv` through comparator 16 with the
 noise estimate, and then converts a 4096-sample sine at -1 dBFS and 8.0 MHz, a 4096-sample sine at
@@ -220,16 +221,21 @@ list.
 
 ### Simulation cost
 
-CPU minutes of the same run on 8 cores, from ngspice's rusage in each run's log, which leaves out the
-loading of the kit's models (7 to 12 s a run). The whole CI run took 198.8 CPU minutes (196.1 user and
+Minutes of analysis of each bench in the same run on 8 cores, from ngspice's rusage in each run's log,
+which leaves out the loading of the kit's models (7 to 12 s a run). ngspice takes that time from the wall
+clock: a probe deck (a transient of a resistor, capacitor and diode) alone gave 196.5 s of analysis for
+196.5 CPU s, and the same deck sharing its core with a busy loop for its first 30 s gave 208.0 s of
+analysis for 188.4 CPU s. So the table is the CPU time where each run had a core to itself, and above it
+where runs shared cores. The whole CI run took 198.8 CPU minutes (196.1 user and
 2.7 system, the children of `.ci/run`) and 31 minutes of wall time, just under the 200 CPU minutes. The
 CI run of commit 57b326c, before the model bench, took 275 CPU minutes and 42 minutes, with its converter
-corners at 153 CPU minutes against 98 here for the same converter deck: a converter Newton iteration has
-cost between 19 and 31 ms on this machine on different days, so the margin of this run lies inside that
-scatter and the budget stays on the open-items list. The planted faults, the build and the tests make up
-the 20 CPU minutes that the table leaves out.
+corners at 153 minutes of analysis against 98 here for the same converter deck: a converter Newton
+iteration has cost between 19 and 31 ms on this machine on different days, so the margin of this run lies
+inside that scatter and the budget stays on the open-items list. The planted faults, the build and the
+tests, the loading of the models and the Icarus runs make up the 20 minutes between the table's total
+(178.5 with the drawn core's run) and the CPU time of the run.
 
-| Bench | Runs | CPU minutes | Longest run |
+| Bench | Runs | Minutes of analysis | Longest run |
 |---|---|---|---|
 | converter | 5 corners | 97.9 | 25.5 (ff_cold) |
 | cal | 5 seeds at tt | 24.3 | 5.3 (seed 5) |
