@@ -240,7 +240,8 @@ with the drawn core (commit bcfe71c).
        figures, half the CPU of those decks at ff_cold). The CI run of commit cb7cded, with the model
        bench, took 198.8 CPU minutes and 31 minutes of wall time; its converter corners took 98 minutes
        of analysis against 153 for the same deck in the run of 57b326c, a scatter of the machine's speed
-       and load larger than the margin. Open, on the open-items list.
+       and load larger than the margin. The CI run of commit 504ccce, with every spec figure the same,
+       took 221.9 CPU minutes and 34 minutes. Open, on the open-items list.
      - The CPU time of the whole run (`times` in the CI log), and the table of analysis time of every
        bench that CI prints after each sign-off run (scripts/cpu_report.tcl, command benches included).
    * - G2

@@ -227,7 +227,9 @@ clock: a probe deck (a transient of a resistor, capacitor and diode) alone gave 
 196.5 CPU s, and the same deck sharing its core with a busy loop for its first 30 s gave 208.0 s of
 analysis for 188.4 CPU s. So the table is the CPU time where each run had a core to itself, and above it
 where runs shared cores. The whole CI run took 198.8 CPU minutes (196.1 user and
-2.7 system, the children of `.ci/run`) and 31 minutes of wall time, just under the 200 CPU minutes. The
+2.7 system, the children of `.ci/run`) and 31 minutes of wall time, just under the 200 CPU minutes. A
+later CI run of commit 504ccce, whose deck for the core is the same circuit and whose spec figures came
+out the same in every row, took 221.9 CPU minutes and 34 minutes, over the 200. The
 CI run of commit 57b326c, before the model bench, took 275 CPU minutes and 42 minutes, with its converter
 corners at 153 minutes of analysis against 98 here for the same converter deck: a converter Newton
 iteration has cost between 19 and 31 ms on this machine on different days, so the margin of this run lies
