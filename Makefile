@@ -134,14 +134,21 @@ core: layout
 	    || echo "make core: the run left no figures in build/signoff/interp_core/spec/values.csv"; \
 	  test $$status = 0
 
+# Datasheet from the sign-off runs in build/signoff (make signoff or .ci/run) and the make corners summary
+# in doc/corners.md; writes doc/datasheet.md and its plots in doc/datasheet/
 datasheet:
-	@echo "make datasheet: the datasheet collector is not built yet"; exit 1
+	python3 scripts/datasheet.py --signoff build/signoff --corners doc/corners.md --out doc/datasheet.md
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist rtl
-	signoff run $(CONFIG)
+# Both sign-off configurations, with a note of the commit that the datasheet names
+STAMP = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
+
+signoff: netlist rtl layout
+	@mkdir -p build/signoff
+	@echo "make signoff at commit $(STAMP), started $$(date -u '+%F %H:%M UTC')" > build/signoff/run.txt
+	@status=0; signoff run signoff/interp_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 clean:
 	rm -rf build

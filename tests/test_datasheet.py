@@ -1,0 +1,116 @@
+"""Datasheet collector"""
+
+import importlib.util
+import math
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+
+class Values(unittest.TestCase):
+
+    def test_reads_every_row(self):
+        rows = datasheet.read_values(CASES / "values_good.csv")
+        self.assertEqual(len(rows), 5)
+        self.assertEqual(rows[4][:3], ("comparator_offset", "ss_hot, sigma of 5 samples", 0.0663))
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_values(CASES / "values_garbled.csv")
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_values(CASES / "no_such_values.csv")
+
+    def test_wrong_header_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.read_values(CASES / "array_log.txt")
+
+
+class Places(unittest.TestCase):
+
+    def test_corner_of_each_form(self):
+        self.assertEqual(datasheet.corner_of("tt"), "tt")
+        self.assertEqual(datasheet.corner_of("tt sample 3"), "tt")
+        self.assertEqual(datasheet.corner_of("ss_hot, sigma of 5 samples"), "ss_hot")
+        self.assertEqual(datasheet.corner_of("ff_cold"), "ff_cold")
+
+    def test_unknown_corner_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.corner_of("nokit_hot")
+
+    def test_seed_count(self):
+        self.assertEqual(datasheet.seed_count(["tt sample 1", "tt sample 2", "tt sample 3"]), 3)
+        self.assertEqual(datasheet.seed_count(["ss_hot, sigma of 5 samples"]), 5)
+        self.assertEqual(datasheet.seed_count(["tt"]), 0)
+
+
+class Worst(unittest.TestCase):
+
+    def test_largest_under_a_maximum_in_both_orders(self):
+        self.assertEqual(datasheet.worst([0.1, 0.3], {"max": 0.35}), 0.3)
+        self.assertEqual(datasheet.worst([0.3, 0.1], {"max": 0.35}), 0.3)
+
+    def test_smallest_above_a_minimum_in_both_orders(self):
+        self.assertEqual(datasheet.worst([47.9, 48.5], {"min": 42}), 47.9)
+        self.assertEqual(datasheet.worst([48.5, 47.9], {"min": 42}), 47.9)
+
+    def test_largest_magnitude_without_a_limit(self):
+        self.assertEqual(datasheet.worst([-0.5, 0.2], {}), -0.5)
+        self.assertEqual(datasheet.worst([0.2, -0.5], {}), -0.5)
+
+
+class CornersSummary(unittest.TestCase):
+
+    def test_reads_both_parts_and_every_seed(self):
+        summary = datasheet.read_corners_summary(CASES / "corners_summary.md")
+        self.assertEqual(summary["commit"], "1234abc")
+        self.assertEqual(len(summary["parts"]["converter"]), 3)
+        self.assertEqual([row[2] for row in summary["parts"]["cal"]], [0.0312, 0.0938])
+        self.assertEqual([seed for seed, _ in summary["seeds"]], ["1", "2"])
+
+    def test_summary_without_calibration_fails(self):
+        text = (CASES / "corners_summary.md").read_text()
+        cut = CASES.parent / "corners_cut.tmp.md"
+        cut.write_text(text[:text.find("## Calibration")])
+        try:
+            with self.assertRaises(ValueError):
+                datasheet.read_corners_summary(cut)
+        finally:
+            cut.unlink()
+
+
+class Statuses(unittest.TestCase):
+
+    def test_rows_and_stretch_notes(self):
+        report = {"checks": {"spec": {"items": [
+            {"name": "dnl", "status": "pass"},
+            {"name": "comparator_offset", "status": "fail", "pending": "0.066 against 0.058"}],
+            "notes": ["stretch row sfdr_nyquist, missed on the schematic: 55.264 dBc (at least 60) at tt"]}}}
+        found = datasheet.statuses_of(report)
+        self.assertEqual(found["dnl"], "met")
+        self.assertEqual(found["comparator_offset"], "missed, open item")
+        self.assertEqual(found["sfdr_nyquist"], "missed (stretch)")
+
+
+class Spectrum(unittest.TestCase):
+
+    def test_full_scale_sine_reads_zero_dbfs(self):
+        n = np.arange(4096)
+        codes = 127.5 + 127.0 * np.sin(2 * math.pi * 401 * n / 4096)
+        frequency, level, cycles = datasheet.spectrum_db(codes)
+        self.assertEqual(cycles, 401)
+        self.assertAlmostEqual(level[401], 20 * math.log10(127 / 128), places=3)
+        self.assertAlmostEqual(frequency[401], 401 / 4096)
+
+
+if __name__ == "__main__":
+    unittest.main()
