@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all netlist rtl layout typical corners crossed cal model core datasheet test signoff clean
+.PHONY: all netlist rtl layout typical corners crossed cal calbench model core datasheet test signoff clean
 
 all: netlist rtl
 
@@ -111,6 +111,10 @@ cal: netlist rtl layout
 	  echo "== model at tt, twenty seeds (build/signoff/cal_model/spec/model/tt/seeds.txt)"; \
 	  cat build/signoff/cal_model/spec/model/tt/seeds.txt || status=1; \
 	  exit $$status
+
+# Self-checking bench and reset test of the calibration logic, in Icarus
+calbench:
+	python3 benches/calbench.py
 
 # Real-number model with its block simulations at one corner (MODEL_CORNER, default tt)
 MODEL_CORNER ?= tt
