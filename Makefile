@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all netlist rtl layout typical corners crossed cal model core datasheet test signoff clean
+.PHONY: all netlist rtl layout typical corners crossed cal model core flow datasheet test signoff clean
 
 all: netlist rtl
 
@@ -133,6 +133,15 @@ core: layout
 	  grep -E '^(zero_crossing_error|core_gain),' build/signoff/interp_core/spec/values.csv \
 	    || echo "make core: the run left no figures in build/signoff/interp_core/spec/values.csv"; \
 	  test $$status = 0
+
+# Calibration logic through the OpenROAD flow from scratch in build/flow. The script prints the worst
+# setup and hold slack over the slow and fast corners and the routing violations, and the picture of
+# the routed block goes to doc/cal_ctrl_layout.png
+PYTHON_EXE ?= python3
+
+flow:
+	python3 benches/calflow.py
+	$(PYTHON_EXE) flow/cal_ctrl/layout_png.py
 
 datasheet:
 	@echo "make datasheet: the datasheet collector is not built yet"; exit 1
