@@ -6,9 +6,10 @@ current_design cal_ctrl
 create_clock -name clk -period 20.0 [get_ports clk]
 
 # Port drive and load
-set inputs [get_ports {rst_n fine_a16 fine_b16}]
+# An inv_2 stands for the clock generator's and the latches' output stages, and 50 fF for a kit buffer
+# at each trim slice with the route to it.
 set outputs [all_outputs]
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk rst_n fine_a16 fine_b16}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.05 $outputs
 
 # Comparator latches
