@@ -254,7 +254,8 @@ tests, the loading of the models and the Icarus runs make up the 20 minutes betw
 ## Tools
 
 The project needs these tools on the path: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog 13,
-Python 3 with numpy, tclsh, and the sign-off command `signoff`, with the SKY130 kit under `$PDK_ROOT`. `signoff run
+OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and matplotlib,
+tclsh, and the sign-off command `signoff`, with the SKY130 kit under `$PDK_ROOT`. `signoff run
 signoff/needle_interp.toml` judges every row of the specification, and `signoff run signoff/interp_core.toml`
 the drawn core (DRC, LVS, extraction and its bench on the extracted netlist). Only the last line
 `SIGNOFF PASS` of a run means signed off. Rows and parts that are not met or not built yet are listed in
@@ -281,7 +282,26 @@ about 200 CPU minutes and was not run whole for the results above. `make crossed
 benches once at the crossed corners and writes `doc/crossed_corners.md`. `make cal` runs the start-up
 calibration at tt on transistors (five mismatch seeds) and on the model (twenty seeds), and prints the
 trim codes and the offsets before and after of both. `make model` runs the model bench at one corner
-(`MODEL_CORNER`, default tt). `make datasheet` is not built yet and says so.
+(`MODEL_CORNER`, default tt).
+
+Run the calibration logic's self-checking bench and its reset test in Icarus, and print the failed
+checks and the outputs unknown after reset:
+
+    make calbench
+
+Run the calibration logic through the OpenROAD flow from scratch in `build/flow`, print its worst setup
+and hold slack and its routing violations, and redraw `doc/cal_ctrl_layout.png` (about two minutes on
+two cores):
+
+    make flow
+
+Run both sign-off configurations, then write the datasheet `doc/datasheet.md` and its plots from those
+runs and from the recorded `make corners` summary in `doc/corners.md`:
+
+    make signoff
+    make datasheet
+
+`.ci/run` also writes the datasheet after its sign-off runs.
 
 ## Layout of the repository
 
@@ -292,9 +312,10 @@ trim codes and the offsets before and after of both. `make model` runs the model
 | `benches/` | ngspice decks and their post scripts |
 | `measure/` | measurement code (decoding, spectra, zero crossings, trim, linearity, block figures of the model) |
 | `rtl/` | calibration logic |
+| `flow/` | OpenROAD flow configuration, constraints, slack measurement and picture script of the calibration logic |
 | `model/` | real-number SystemVerilog model, one block a file, its testbench and runner |
 | `layout/` | Magic script of the drawn interpolation core, and its picture |
-| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield |
+| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield, datasheet |
 | `signoff/` | sign-off configurations (macro, drawn core, crossed corners), locked limits and open items |
-| `doc/` | design review, offset budget, crossed corners and design failure notes |
+| `doc/` | datasheet, design review, offset budget, crossed corners, make corners summary, supply-ramp calibration and design failure notes |
 | `tests/` | tests of the measurement code and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
