@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all netlist rtl layout typical corners crossed cal model core datasheet test signoff clean
+.PHONY: all netlist rtl layout typical corners crossed cal supply-ramp model core datasheet test signoff clean
 
 all: netlist rtl
 
@@ -110,6 +110,25 @@ cal: netlist rtl layout
 	  signoff sim $(CONFIG) model --corner tt --out build/signoff/cal_model || status=1; \
 	  echo "== model at tt, twenty seeds (build/signoff/cal_model/spec/model/tt/seeds.txt)"; \
 	  cat build/signoff/cal_model/spec/model/tt/seeds.txt || status=1; \
+	  exit $$status
+
+# Start-up calibration from a 1 us supply ramp against a settled start (design review R10), outside CI:
+# seeds 1 to 3 at ss_cold and seeds 1 and 2 at ss_hot (signoff sim takes 2 samples or more), two runs at a
+# time, each call's CPU time from /usr/bin/time; the table goes to doc/supply_ramp.md, failures too
+RAMP_CONFIG := signoff/supply_ramp/supply_ramp.toml
+
+supply-ramp: netlist rtl layout
+	@python3 scripts/supply_ramp_cal.py decks
+	@mkdir -p build/signoff; status=0; \
+	  for run in ss_cold:3 ss_hot:2; do \
+	    corner=$${run%:*}; samples=$${run#*:}; out=build/signoff/ramp_$$corner; \
+	    echo "supply-ramp: cal_ramp and cal_settled at $$corner, $$samples seeds, log in $$out.log"; \
+	    /usr/bin/time -f '%U %S' -o $$out.cpu signoff sim $(RAMP_CONFIG) cal_ramp cal_settled --corner $$corner \
+	      --samples $$samples -j 2 --out $$out > $$out.log 2>&1 || status=1; \
+	    tail -n 4 $$out.log; \
+	  done; \
+	  python3 scripts/supply_ramp_cal.py table doc/supply_ramp.md build/signoff/ramp_ss_cold build/signoff/ramp_ss_hot \
+	    || status=1; \
 	  exit $$status
 
 # Real-number model with its block simulations at one corner (MODEL_CORNER, default tt)

@@ -36,9 +36,10 @@ def code(values, prefix, channel, vdd):
     return sum(int(values[f"{prefix}{channel}{bit}"] > vdd / 2) << bit for bit in range(5))
 
 
-def offsets(values, vdd):
-    """Midscale transitions of both channels before and after calibration, in LSB, and the trim codes."""
-    for phase in ("before", "after"):
+def offsets(values, vdd, phases=("before", "after")):
+    """Midscale transitions of both channels in the probe's phases, before and after calibration, in LSB, and
+    the trim codes."""
+    for phase in phases:
         if values[f"probe_done_{phase}"] < 0.5:
             raise ValueError(f"the probe had not finished its search {phase} calibration")
     if values["probe_restarted"] > 0.5:
@@ -50,7 +51,7 @@ def offsets(values, vdd):
         if first != MID_CODE:
             raise ValueError(f"channel {channel.upper()} had trim code {first}, not {MID_CODE}, before calibration")
     found = {}
-    for phase in ("before", "after"):
+    for phase in phases:
         for channel in "ab":
             level = values[f"level_{channel}_{phase}"]
             step = round(level * STEPS - 0.5)
