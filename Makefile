@@ -119,7 +119,7 @@ RAMP_CONFIG := signoff/supply_ramp/supply_ramp.toml
 
 supply-ramp: netlist rtl layout
 	@python3 scripts/supply_ramp_cal.py decks
-	@mkdir -p build/signoff; status=0; \
+	@mkdir -p build/signoff; status=0; commit=$$(git describe --always --dirty); \
 	  for run in ss_cold:3 ss_hot:2; do \
 	    corner=$${run%:*}; samples=$${run#*:}; out=build/signoff/ramp_$$corner; \
 	    echo "supply-ramp: cal_ramp and cal_settled at $$corner, $$samples seeds, log in $$out.log"; \
@@ -127,8 +127,8 @@ supply-ramp: netlist rtl layout
 	      --samples $$samples -j 2 --out $$out > $$out.log 2>&1 || status=1; \
 	    tail -n 4 $$out.log; \
 	  done; \
-	  python3 scripts/supply_ramp_cal.py table doc/supply_ramp.md build/signoff/ramp_ss_cold build/signoff/ramp_ss_hot \
-	    || status=1; \
+	  python3 scripts/supply_ramp_cal.py table --commit $$commit doc/supply_ramp.md build/signoff/ramp_ss_cold \
+	    build/signoff/ramp_ss_hot || status=1; \
 	  exit $$status
 
 # Real-number model with its block simulations at one corner (MODEL_CORNER, default tt)
