@@ -85,8 +85,11 @@ with the drawn core (commit bcfe71c).
      - Degrades offset_mismatch_cal
      - rst_n is released at least 3 us after the supply is in range, a requirement of the macro.
        Benches start from a settled supply.
-     - Bias bench (start-up within the ramp at every corner). The supply-ramp calibration run is
-       not built yet.
+     - Bias bench (start-up within the ramp at every corner). Supply-ramp calibration outside CI
+       (make supply-ramp, schematic + extracted core, decks of commit 53736d0): with a 1 us ramp and
+       the logic released at the ramp's end, seeds 1 to 3 at ss_cold and 1 and 2 at ss_hot end at the
+       same trim codes as a release 3 us later, with offsets after within 1/32 LSB and vbn within
+       0.39 mV of its final value at the release (doc/supply_ramp.md).
    * - R11
      - A 2 kohm ladder needs parallel resistors in every segment.
      - Minor
