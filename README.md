@@ -52,6 +52,9 @@ are done by the measurement code in `measure/`.
 Hold rst_n low for at least 100 ns and release it no earlier than 3 us after the supply is in range, so that
 the bias has settled before a calibration starts. A conversion's coarse bits are valid half a period after
 the rising edge that follows its sample, and its fine bits half a period after the second rising edge.
+A calibration started right at the end of a 1 us supply ramp gave the same trim codes as one started
+3 us later, at seeds 1 to 3 at ss_cold and 1 and 2 at ss_hot (`make supply-ramp`, schematic + extracted
+core, 77 CPU minutes, run outside CI); the record is `doc/supply_ramp.md`.
 
 ## Results
 
