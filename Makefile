@@ -88,7 +88,7 @@ corners: netlist rtl layout
 	  echo "" >> $$summary; \
 	  for run in $$out/spec/cal/tt_sample_*; do \
 	    test -d $$run || { echo "- no run folders" >> $$summary; continue; }; \
-	    line=$$(grep -h "^cal_post" $$run/post.log 2>/dev/null | tail -n 1); \
+	    line=$$(grep -h "^cal_post" $$run/post.log 2>/dev/null | paste -s -d ';' -); \
 	    check=$$(grep -h "^trim_disagreement_lsb" $$run/post.log 2>/dev/null | tail -n 1); \
 	    echo "- $$(basename $$run): $${line:-no result, see $$run/run.log}$${check:+; $$check}" >> $$summary; \
 	  done; \

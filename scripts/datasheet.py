@@ -135,6 +135,23 @@ def read_corners_summary(path):
     return {"commit": commit.group(1), "started": commit.group(2), "parts": parts, "seeds": seeds}
 
 
+def calibration_seed(seed, text):
+    """Trim codes, offsets after the search and their mismatch, and the trim-step check of one seed's line in
+    a make corners summary."""
+    found = {"seed": seed, "failed": "disagree by" in text or "no result" in text}
+    figures = re.search(r"trim codes A (\d+) and B (\d+), offsets before ([-+][\d.]+) and ([-+][\d.]+) LSB, "
+                        r"after ([-+][\d.]+) and ([-+][\d.]+) LSB", text)
+    if figures:
+        after_a, after_b = float(figures.group(5)), float(figures.group(6))
+        found |= {"trim_a": int(figures.group(1)), "trim_b": int(figures.group(2)), "after_a": f"{after_a:+.4f}",
+                  "after_b": f"{after_b:+.4f}", "mismatch": f"{abs(after_a - after_b):.4f}"}
+    check = re.search(r"trim_disagreement_lsb = ([\d.]+)", text)
+    if not check and not found["failed"]:
+        raise ValueError(f"seed {seed} has neither figures nor a failure: {text}")
+    found["check"] = (check.group(1) if check else "") + (", fails" if found["failed"] else "")
+    return found
+
+
 def read_stamp(folder):
     stamp = Path(folder) / "run.txt"
     if not stamp.is_file():
@@ -447,12 +464,16 @@ def main():
                           f"| {parameters['core_gain']:.2f} | {referred:.0f} |")
 
     # calibration on twenty seeds
-    seed_lines = "\n".join(f"| {seed} | {text} |" for seed, text in corners["seeds"])
+    seeds = [calibration_seed(seed, text) for seed, text in sorted(corners["seeds"], key=lambda item: int(item[0]))]
+    seed_lines = "\n".join(
+        f"| {seed['seed']} | {seed.get('trim_a', '')} | {seed.get('trim_b', '')} | {seed.get('after_a', '')} "
+        f"| {seed.get('after_b', '')} | {seed.get('mismatch', '')} | {seed['check']} |" for seed in seeds)
+    cal_mismatch = [float(seed["mismatch"]) for seed in seeds if "mismatch" in seed]
+    failed_seeds = [seed["seed"] for seed in seeds if seed["failed"]]
     converter_corners = [entry for entry in corners["parts"]["converter"] if entry[0] == "sndr_corners"]
     corner_cells = " | ".join(next((format_value(entry[2]) for entry in converter_corners
                                     if corner_of(entry[1]) == corner), "no value")
                               for corner in CORNERS)
-    cal_mismatch = [entry[2] for entry in corners["parts"]["cal"] if entry[0] == "offset_mismatch_cal"]
 
     area = core_report["figures"].get("interp_core.area_um2")
     core_checks = {name: check.get("status") for name, check in core_report["checks"].items()}
@@ -505,11 +526,15 @@ SNDR of the whole converter (schematic + extracted core) on the 64-sample sine a
 
 ### Calibration on twenty seeds, make corners run
 
-Midscale offset of channel A minus channel B after the search (schematic), worst
-{format_value(max(cal_mismatch)) if cal_mismatch else 'none'} LSB over {len(cal_mismatch)} seeds at tt. Each seed:
+The calibration bench (schematic) on twenty mismatch seeds at tt, with a full-scale sine at the pins
+during the search. Offsets are the midscale transitions after the search, read by the bench's probe to
+1/32 LSB. The mismatch after the search is at most {format_value(max(cal_mismatch)) if cal_mismatch else 'not measured'}
+LSB over the {len(cal_mismatch)} seeds that gave figures (limit 0.35). The check is the distance of the
+offset after the search from the offset before it moved by the trim step to the found code, at most 0.125
+LSB. {('Seeds that failed it: ' + ', '.join(failed_seeds) + '.') if failed_seeds else 'Every seed passed it.'}
 
-| Seed | Result |
-|---|---|
+| Seed | Trim A | Trim B | A after (LSB) | B after (LSB) | Mismatch after (LSB) | Check (LSB) |
+|---|---|---|---|---|---|---|
 {seed_lines}
 
 ## Noise

@@ -88,6 +88,29 @@ class CornersSummary(unittest.TestCase):
             cut.unlink()
 
 
+class CalibrationSeed(unittest.TestCase):
+
+    def test_figures_of_a_passing_seed(self):
+        seed = datasheet.calibration_seed("5", "cal_post: seed 5, trim codes A 16 and B 15, offsets before -0.0781 "
+                                          "and +0.1094 LSB, after -0.0781 and -0.1094 LSB; trim_disagreement_lsb = 0.0202")
+        self.assertEqual((seed["trim_a"], seed["trim_b"]), (16, 15))
+        self.assertEqual(seed["mismatch"], "0.0313")
+        self.assertEqual(seed["check"], "0.0202")
+        self.assertFalse(seed["failed"])
+
+    def test_seed_that_failed_its_check(self):
+        seed = datasheet.calibration_seed("16", "cal_post: seed 16, trim codes A 15 and B 15, offsets before +0.1406 "
+                                          "and +0.0781 LSB, after -0.2344 and -0.1406 LSB;cal_post: the offsets before "
+                                          "and after calibration disagree by 0.136 LSB; trim_disagreement_lsb = 0.1360")
+        self.assertTrue(seed["failed"])
+        self.assertEqual(seed["mismatch"], "0.0938")
+        self.assertEqual(seed["check"], "0.1360, fails")
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(ValueError):
+            datasheet.calibration_seed("3", "cal_post: seed 3, trim codes A and B")
+
+
 class Statuses(unittest.TestCase):
 
     def test_rows_and_stretch_notes(self):
