@@ -280,8 +280,12 @@ print the zero-crossing error and the gain at ss_cold and ss_hot:
     make core
 
 `make corners` runs the converter at every corner and the calibration on twenty fixed mismatch seeds,
-and writes every table and the end of every log to `build/signoff/corners.md`, failures too; it takes
-about 200 CPU minutes and was not run whole for the results above. `make crossed` runs the block
+and writes every table and the end of every log to `build/signoff/corners.md`, failures too. A whole
+run at commit 7f1f47f took 217 CPU minutes and 51 minutes of wall time on five cores; its summary is
+committed as `doc/corners.md`. Its converter part ends with exit status 1 only because `signoff sim`
+with every corner named also judges the rows that the specification sets at tt alone (power 8.66 mW at
+ff_hot against the 8 mW set at tt). Its calibration part ends with exit status 1 because seed 16 fails
+the trim-step check (design review G3). `make crossed` runs the block
 benches once at the crossed corners and writes `doc/crossed_corners.md`. `make cal` runs the start-up
 calibration at tt on transistors (five mismatch seeds) and on the model (twenty seeds), and prints the
 trim codes and the offsets before and after of both. `make model` runs the model bench at one corner
