@@ -326,8 +326,8 @@ PINS = """| Port | Direction | Description |
 
 USE = """## Use
 
-You sample on the falling edge of clk. The channels take alternate samples, and chan tells which one
-holds the sample in progress. A conversion's coarse bits are valid half a period after the rising edge
+The macro samples the input at each falling edge of clk, 12.7 to 13.2 ns after the rise over the
+corners. The channels take alternate samples, and chan tells which one holds the sample in progress. A conversion's coarse bits are valid half a period after the rising edge
 that follows its sample, and its fine bits half a period after the second rising edge. The output code is
 D = 16 s - 16 + f, where s counts the coarse comparators that read high and f the comparators 1 to 32 of
 the fine channel that took the sample.
@@ -470,10 +470,10 @@ def main():
         f"| {seed.get('after_b', '')} | {seed.get('mismatch', '')} | {seed['check']} |" for seed in seeds)
     cal_mismatch = [float(seed["mismatch"]) for seed in seeds if "mismatch" in seed]
     failed_seeds = [seed["seed"] for seed in seeds if seed["failed"]]
-    converter_corners = [entry for entry in corners["parts"]["converter"] if entry[0] == "sndr_corners"]
-    corner_cells = " | ".join(next((format_value(entry[2]) for entry in converter_corners
-                                    if corner_of(entry[1]) == corner), "no value")
-                              for corner in CORNERS)
+    def corner_cells(row):
+        entries = [entry for entry in corners["parts"]["converter"] if entry[0] == row]
+        return " | ".join(next((format_value(entry[2]) for entry in entries if corner_of(entry[1]) == corner),
+                               "no value") for corner in CORNERS)
 
     area = core_report["figures"].get("interp_core.area_um2")
     core_checks = {name: check.get("status") for name, check in core_report["checks"].items()}
@@ -518,11 +518,13 @@ sign-off's verdict on the row, and an open item is listed with its reason in sig
 
 ### Converter at every corner, make corners run
 
-SNDR of the whole converter (schematic + extracted core) on the 64-sample sine at 8.125 MHz, -1 dBFS:
+The whole converter (schematic + extracted core) on the 64-sample sine at 8.125 MHz, -1 dBFS. The
+specification sets the power at tt alone.
 
-| {' | '.join(CORNERS)} |
-|{'---|' * len(CORNERS)}
-| {corner_cells} |
+| Figure | {' | '.join(CORNERS)} |
+|---|{'---|' * len(CORNERS)}
+| SNDR (dB) | {corner_cells('sndr_corners')} |
+| Power (mW) | {corner_cells('power_typical')} |
 
 ### Calibration on twenty seeds, make corners run
 
