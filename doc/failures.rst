@@ -335,3 +335,16 @@ Cause: ngspice has no CPU figure of its own in rusage, and the report took the a
 Fix: the table is headed as analysis time and says how it relates to CPU time; the CPU time of a whole
 CI run is the `times` line of .ci/run, which the CPU budget is judged on. Per-run CPU time of the decks
 that the sign-off command runs is not logged.
+
+make corners ran without the drawn core
+---------------------------------------
+
+The first whole run of `make corners` stopped every converter corner at once with "layout of
+interp_core: there is no file build/layout/interp_core.gds", and the summary gave no figures.
+
+Cause: the target depended on the netlists and the logic but not on the layout, and a clean tree has no
+drawn core until `make layout` draws it. The sign-off runs of CI had hidden this, because `.ci/run`
+draws the core before them.
+
+Fix: `make corners` depends on `layout`. Its second run at the same sources gave the summary in
+`doc/corners.md`.
