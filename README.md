@@ -67,6 +67,10 @@ bench runs on the schematics and the extracted core. The corners are tt (1.8 V, 
 ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C
 and 85 C, resistors and capacitors low).
 
+The datasheet `doc/datasheet.md` (`make datasheet`) gathers every figure of the sign-off runs at every
+corner, tagged model, schematic, schematic + extracted core, extracted or logic, with the `make corners`
+run, the noise estimates and the curves.
+
 ### Whole converter (schematic + extracted core)
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -221,6 +225,50 @@ passives opposite to the transistors) are in `doc/crossed_corners.md`, from a ru
 sources of commit cdfc0c1 before the switch bench's shunt was added. Every block row holds there but the
 coarse against fine sampling instant, 0.117 and 0.149 ns at two crossings, which is on the open-items
 list.
+
+### Calibration logic (logic)
+
+The self-checking testbench `benches/cal_ctrl_bench.sv` runs `rtl/cal_ctrl.sv` in Icarus around the
+model's two fine channels, with the nominal parameter file in `tests/cases/` and fixed seeds. Each case
+checks the trim codes that the search ends at, and on every clock edge it checks for unknown outputs,
+the reset state, cal_short against cal_done, the trim codes held for nine periods, and nothing moving
+after cal_done.
+
+| Case | What it does |
+|---|---|
+| code_sweep | every code 0 to 31, channel A at c and B at 31 - c, without noise: the exact code |
+| past_the_ends | crossings 0.5 step to 10 LSB past either end: the search stops at 0 or 31 |
+| one_wrong_reading | the fourth, sixth or eighth period's reading of every bit inverted: the exact codes |
+| reset_in_search | rst_n pulsed at eight points of the search, then new offsets: a clean restart and the new codes |
+| mismatch_seeds | 20 of the model's mismatch seeds at its nominal noise |
+| noisy_comparator | noise of a third of a step, 1000 searches of both channels: at most 80 of 2000 end off the noise-free code |
+
+The reset test `benches/cal_ctrl_reset.sv` holds rst_n low with the inputs unknown and then known, three
+times (at power-up, after a search, and in a search whose trim codes had gone unknown), and counts the
+output bits that are unknown after reset at 462 instants. A copy with one register left out of reset
+reads 5, 1 and 1 for trim_b, cal_done and cal_short. The planted fault `majority_first_vote` (each bit
+decided by its first vote alone) makes the bench report 7 failed checks.
+
+The flow `benches/calflow.py` takes the logic through OpenROAD-flow-scripts on sky130_fd_sc_hd with the
+configuration and constraints in `flow/cal_ctrl/`: a 20 ns clock (the 50 MS/s rate), the slow
+(ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty, and a 5 % derate on cell and net delays. The
+slack is read on the routed block with the flow's final OpenRCX extraction, the same nominal parasitics
+at both corners, since the platform has one rule set. The hot Liberty at both ends gave milder figures
+(4.86 ns setup at ss, 100 C and 0.264 ns hold at ff, 100 C, one run outside CI).
+
+| Figure | Limit | Value |
+|---|---|---|
+| Failed checks of the self-checking bench | 0 | 0 |
+| Outputs unknown after reset | 0 | 0 |
+| Worst setup slack, slow and fast corners (ns) | at least 0 | 4.82 (slow) |
+| Worst hold slack, slow and fast corners (ns) | at least 0 | 0.256 (fast) |
+| Detailed-routing DRC markers and antenna violations | 0 | 0 |
+| Cells without taps and fillers | | 166, of them 33 flip-flops |
+| Die (um2) | | 3269, 57.2 um square |
+
+![Routed calibration logic](doc/cal_ctrl_layout.png)
+
+The picture is drawn by `flow/cal_ctrl/layout_png.py` from the flow's GDS.
 
 ### Simulation cost
 
