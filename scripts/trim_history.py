@@ -17,7 +17,6 @@ COSIM = ROOT / "build" / "rtl" / "cal_bench.vvp"
 SCHEDULES = {
     "search": [(0, 16), (30, 8), (39, 12), (48, 14), (57, 15)],
     "direct": [(0, 16), (57, 15)],
-    "hold": [(0, 16)],
     "logic": None,
 }
 
