@@ -369,8 +369,10 @@ blevel_a level_a 0 v=(64*v(va6)+32*v(va5)+16*v(va4)+8*v(va3)+4*v(va2)+2*v(va1)+v
 blevel_b level_b 0 v=(64*v(vb6)+32*v(vb5)+16*v(vb4)+8*v(vb3)+4*v(vb2)+2*v(vb1)+v(vb0)+0.5)/128
 
 * Device bypass saves CPU time as in the converter bench. The edges set the time step, and the 2 ns print
-* step only caps it between them.
-.options klu bypass=1
+* step only caps it between them. The stage-2 inputs float on their coupling capacitors after their reset,
+* and at the default reltol of 1e-3 they carried up to 0.3 mV of solver error at a decision, a few probe
+* steps at the channel input, so reltol is 3e-4 (trim history note).
+.options klu bypass=1 reltol=3e-4
 .save chan fine_a16 fine_b16 level_a level_b cal_done cal_short trim_a4 trim_a3 trim_a2 trim_a1 trim_a0
 + trim_b4 trim_b3 trim_b2 trim_b1 trim_b0 vprobe_done pin_diff inner_diff inner_cm inner_i inner_q vbn
 .tran 2n {tstop} uic
