@@ -7,8 +7,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all netlist rtl layout typical corners crossed cal supply-ramp calbench model core flow datasheet test signoff \
-  clean
+.PHONY: all netlist rtl layout typical corners crossed cal supply-ramp trim-history calbench model core flow datasheet \
+  test signoff clean
 
 all: netlist rtl
 
@@ -112,6 +112,19 @@ cal: netlist rtl layout
 	  echo "== model at tt, twenty seeds (build/signoff/cal_model/spec/model/tt/seeds.txt)"; \
 	  cat build/signoff/cal_model/spec/model/tt/seeds.txt || status=1; \
 	  exit $$status
+
+# Channel A of calibration seed 16 brought to trim code 15 along the search's path and straight from 16,
+# from the deck of the last make corners run; prints the node differences at the sampling edges of the
+# probe's first decision (doc/trim_history.md)
+TRIM_HISTORY_RUN ?= build/signoff/corners_cal/spec/cal/tt_sample_16
+
+trim-history: rtl
+	@test -f $(TRIM_HISTORY_RUN)/run.sp || { echo "trim-history: no $(TRIM_HISTORY_RUN)/run.sp, run make corners first"; exit 1; }
+	python3 scripts/trim_history.py decks $(TRIM_HISTORY_RUN) build/trim_history
+	cd build/trim_history/search && ngspice -b run.sp > run.log
+	cd build/trim_history/direct && ngspice -b run.sp > run.log
+	python3 scripts/trim_history.py compare build/trim_history/search/search.raw build/trim_history/direct/direct.raw \
+	  --start 1700 --stop 1770
 
 # Self-checking bench and reset test of the calibration logic, in Icarus
 calbench:
