@@ -173,7 +173,10 @@ cwa4n31 a4n31 vss 2f
 cwa4p32 a4p32 vss 2f
 cwa4n32 a4n32 vss 2f
 
-.options klu bypass=1
+* The stage-2 inputs float on their coupling capacitors after their reset, and at the default reltol of
+* 1e-3 the bisection read seed 1 at ss_hot 0.18 LSB against 0.15 at 3e-4 and 0.13 at 1e-4 (trim history
+* note), so reltol is 3e-4.
+.options klu bypass=1 reltol=3e-4
 .csparam read={read}
 
 .control
