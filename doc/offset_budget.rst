@@ -139,4 +139,12 @@ The feed-through capacitors that keep the decision inside 1 ns at the slow cross
 offset source, so the next step is a comparator whose input common mode after the strobe does not rest
 on them. The preamp gain row leaves no room above 4.5.
 
-The row ``comparator_offset`` stays at this budget and on the open-items list with these attempts.
+All of these figures were simulated at ngspice's default reltol of 1e-3. The stage-2 inputs float on
+their coupling capacitors after their reset, and at that tolerance they carry up to 0.3 mV of solver
+error at a decision (trim history note), which the offset bench's bisection reads as part of the offset.
+With reltol 3e-4 the five seeds at ss_hot read 0.148, 0.055, 0.023, 0.102 and 0.055 LSB, a sigma of
+0.049 LSB, and with reltol 1e-4 0.133, 0.039, 0.023, 0.102 and 0.055 LSB, a sigma of 0.046, against
+0.180, 0.023, 0.023, 0.086 and 0.039 (0.066) at the default (runs of the offset bench outside CI on the
+sources of commit cf352ac and that commit with reltol 1e-4). The offset bench and the calibration bench
+now run at 3e-4, and the row ``comparator_offset`` is met at ss_hot. The other corners were not rerun
+at the tighter tolerance.
