@@ -145,6 +145,6 @@ error at a decision (trim history note), which the offset bench's bisection read
 With reltol 3e-4 the five seeds at ss_hot read 0.148, 0.055, 0.023, 0.102 and 0.055 LSB, a sigma of
 0.049 LSB, and with reltol 1e-4 0.133, 0.039, 0.023, 0.102 and 0.055 LSB, a sigma of 0.046, against
 0.180, 0.023, 0.023, 0.086 and 0.039 (0.066) at the default (runs of the offset bench outside CI on the
-sources of commit cf352ac and that commit with reltol 1e-4). The offset bench and the calibration bench
+deck of commit cf352ac, and on that deck with reltol 1e-4). The offset bench and the calibration bench
 now run at 3e-4, and the row ``comparator_offset`` is met at ss_hot. The other corners were not rerun
 at the tighter tolerance.
