@@ -216,8 +216,9 @@ With a 3 um stage-1 reset in each fine unit, seeds 1 to 4 agreed, but seed 5 fai
 24, 20, 18 and 17 (CI run of commit 57b326c). With the 1 um stage-1 reset that was kept, all five seeds
 agree through the trim step within 0.062 LSB (CI run of commit d2c1f4b), but that switch was not kept
 (next entries). With the 3 um reset and the wider rst1 drivers that were kept, all five seeds pass the
-check (a run outside CI). The shift that the search can leave behind was not explained; the
-bench keeps the check on every seed.
+check (a run outside CI). The shift that the search can leave behind was not explained then; the
+bench keeps the check on every seed. A later failure of the same kind was traced to the solver's
+tolerance (Solver error read as a trim step, below).
 
 Core and offset benches released the resets in the earlier order
 -----------------------------------------------------------------
@@ -348,3 +349,25 @@ draws the core before them.
 
 Fix: `make corners` depends on `layout`. Its second run at the same sources gave the summary in
 `doc/corners.md`.
+
+Solver error read as a trim step
+--------------------------------
+
+In the whole `make corners` run of commit 7f1f47f, seed 16 failed the calibration bench's check:
+channel A read +0.141 LSB before the search at code 16 and -0.234 LSB after it at code 15, where the
+trim step predicts -0.098 LSB. The same deck run again gave the same figures to the last digit.
+
+Cause: ngspice's default reltol of 1e-3. The trim history bench brought channel A to code 15 along the
+search's path and straight from 16, and both read the same transition, with no node of the fine unit,
+the trim slice or the plate switches more than 0.006 mV apart at the sampling edges. But the bench's
+decks, which differ from the sign-off deck only in what drives the trim lines, read the channel at
+code 16 three probe steps lower. The stage-2 inputs float on their coupling capacitors after their
+reset, and at the first strobe, with the same input in every run, their difference read +0.14 mV at
+reltol 1e-3 and +0.43 to +0.48 mV at 1e-4. That error moves with the time steps, so each probe reading
+carries a few probe steps of it. This also explains the earlier failures of seeds 3 and 5 in
+character, but those circuits were not rerun.
+
+Fix: the calibration bench and the comparator offset bench run at reltol 3e-4. Seed 16 then agrees
+within 0.011 and 0.042 LSB on its two channels, at 583 s a seed instead of 338 s. The comparator
+offset at ss_hot reads 0.049 LSB sigma at 3e-4 and 0.046 at 1e-4, against 0.066 at the default, so
+the row that had been missed is met. FAILURE_RESULT

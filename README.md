@@ -131,13 +131,15 @@ were 0.180 and 0.190 LSB and gains of 11.67 and 12.52 (CI run of commit 83adc39)
 
 ### Comparator offset (schematic + extracted core)
 
-| Figure | Budget | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.047 | 0.062 | 0.066 | 0.039 | 0.066 |
+| Figure | Budget | ss_hot |
+|---|---|---|
+| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.049 |
 
-Only ss_hot is in CI (0.066); the other corners come from runs outside CI of the same sources. The
-budget and the changes tried are in the offset budget of the fine channels (`doc/`). The row is on the
-open-items list.
+The bench runs at reltol 3e-4 (0.046 at 1e-4 in a run outside CI). At ngspice's default reltol of 1e-3
+the floating stage-2 inputs carried solver error into the bisection, which read 0.066 LSB at ss_hot and
+0.047 to 0.066 LSB at the other corners (runs outside CI of the earlier sources, not rerun at 3e-4).
+Only ss_hot is in CI. The budget, the changes tried and the tolerance runs are in the offset budget of
+the fine channels (`doc/`).
 
 ### Real-number model (model, parameters from schematic + extracted core)
 
