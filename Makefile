@@ -181,9 +181,9 @@ flow:
 	$(PYTHON_EXE) flow/cal_ctrl/layout_png.py
 
 # Datasheet from the sign-off runs in build/signoff (make signoff or .ci/run) and the make corners summary
-# in doc/corners.md; writes doc/datasheet.md and its plots in doc/datasheet/
+# summaries in doc/ (the calibration part from doc/corners_cal.md); writes doc/datasheet.md and its plots in doc/datasheet/
 datasheet:
-	python3 scripts/datasheet.py --signoff build/signoff --corners doc/corners.md --out doc/datasheet.md
+	python3 scripts/datasheet.py --signoff build/signoff --corners doc/corners.md doc/corners_cal.md --out doc/datasheet.md
 
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v

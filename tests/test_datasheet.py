@@ -77,15 +77,24 @@ class CornersSummary(unittest.TestCase):
         self.assertEqual([row[2] for row in summary["parts"]["cal"]], [0.0312, 0.0938])
         self.assertEqual([seed for seed, _ in summary["seeds"]], ["1", "2"])
 
-    def test_summary_without_calibration_fails(self):
+    def test_runs_without_calibration_fail(self):
         text = (CASES / "corners_summary.md").read_text()
         cut = CASES.parent / "corners_cut.tmp.md"
         cut.write_text(text[:text.find("## Calibration")])
         try:
+            self.assertEqual(set(datasheet.read_corners_summary(cut)["parts"]), {"converter"})
             with self.assertRaises(ValueError):
-                datasheet.read_corners_summary(cut)
+                datasheet.read_corners([cut])
         finally:
             cut.unlink()
+
+    def test_later_summary_replaces_its_part(self):
+        found = datasheet.read_corners([CASES / "corners_summary.md", CASES / "corners_cal_only.md"])
+        self.assertEqual(found["converter"]["commit"], "1234abc")
+        self.assertEqual(found["cal"]["commit"], "5678def")
+        self.assertEqual(len(found["cal"]["seeds"]), 2)
+        found = datasheet.read_corners([CASES / "corners_cal_only.md", CASES / "corners_summary.md"])
+        self.assertEqual(found["cal"]["commit"], "1234abc")
 
 
 class CalibrationSeed(unittest.TestCase):
