@@ -180,8 +180,9 @@ flow:
 	python3 benches/calflow.py
 	$(PYTHON_EXE) flow/cal_ctrl/layout_png.py
 
-# Datasheet from the sign-off runs in build/signoff (make signoff or .ci/run) and the make corners summary
-# summaries in doc/ (the calibration part from doc/corners_cal.md); writes doc/datasheet.md and its plots in doc/datasheet/
+# Datasheet from the sign-off runs in build/signoff (make signoff or .ci/run) and the make corners
+# summaries in doc/, the calibration part from doc/corners_cal.md; writes doc/datasheet.md and its plots
+# in doc/datasheet/
 datasheet:
 	python3 scripts/datasheet.py --signoff build/signoff --corners doc/corners.md doc/corners_cal.md --out doc/datasheet.md
 
