@@ -273,7 +273,9 @@ with the drawn core (commit bcfe71c).
        switches differs by more than 0.006 mV at the sampling edges. The disagreement is solver
        error: at ngspice's default reltol of 1e-3 the floating stage-2 inputs carry up to 0.3 mV at a
        decision, a few probe steps. The calibration and comparator offset benches now run at reltol
-       3e-4 (doc/trim_history.md). G3_RESULT
+       3e-4 (doc/trim_history.md). At 3e-4 all 20 seeds of make corners
+       (commit 0cabb15, doc/corners_cal.md) pass the check, the largest distance 0.042 LSB, with a
+       mismatch after the search of at most 0.156 LSB. Closed.
      - make corners (calibration on 20 seeds, doc/corners.md); calibration bench in CI (5 seeds).
    * - G4
      - The README read the fs/2 bin of the 64-sample converter record as the half-rate spur. The

@@ -370,4 +370,5 @@ character, but those circuits were not rerun.
 Fix: the calibration bench and the comparator offset bench run at reltol 3e-4. Seed 16 then agrees
 within 0.011 and 0.042 LSB on its two channels, at 583 s a seed instead of 338 s. The comparator
 offset at ss_hot reads 0.049 LSB sigma at 3e-4 and 0.046 at 1e-4, against 0.066 at the default, so
-the row that had been missed is met. FAILURE_RESULT
+the row that had been missed is met. All 20 seeds of `make corners` at commit 0cabb15 then
+pass the check, the largest distance 0.042 LSB (doc/corners_cal.md).
