@@ -248,7 +248,9 @@ with the drawn core (commit bcfe71c).
        bench, took 198.8 CPU minutes and 31 minutes of wall time; its converter corners took 98 minutes
        of analysis against 153 for the same deck in the run of 57b326c, a scatter of the machine's speed
        and load larger than the margin. The CI run of commit 504ccce, with every spec figure the same,
-       took 221.9 CPU minutes and 34 minutes. Open, on the open-items list.
+       took 221.9 CPU minutes and 34 minutes. The CI run of commit 38348b5, with the calibration
+       bench at reltol 3e-4 (G3) and the logic's bench and flow, took 216.0 CPU minutes and 33
+       minutes. Open, on the open-items list.
      - The CPU time of the whole run (`times` in the CI log), and the table of analysis time of every
        bench that CI prints after each sign-off run (scripts/cpu_report.tcl, command benches included).
    * - G2

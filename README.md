@@ -58,14 +58,20 @@ core, 77 CPU minutes, run outside CI); the record is `doc/supply_ramp.md`.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit cb7cded (2026-12-20, 31
-minutes of wall time on 8 cores), unless a line says otherwise. The converter and block figures are from
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 38348b5 (2026-12-21,
+33 minutes of wall time on 8 cores), unless a line says otherwise. The converter and block figures are from
 the schematics with the interpolation core extracted from its layout (tagged schematic + extracted core),
 the drawn core's own rows from the extracted core alone (extracted), and the rest from the schematics.
 The real-number model's figures are tagged model; its parameters come from block decks that the same
 bench runs on the schematics and the extracted core. The corners are tt (1.8 V, 27 C), ss_cold and
 ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C
 and 85 C, resistors and capacitors low).
+
+In that run both configurations ended SIGNOFF PASS: the drawn core (DRC, LVS, extraction, its rows and
+its planted fault) and the macro (all 28 rows at their corners, the model agreement goal, and three
+planted faults). No row keeps the verdict from SIGNOFF PASS. The open-items list holds only the
+project's own items, which the sign-off does not judge: the sampling skew at two crossed corners, the
+CPU budget of CI, and the SFDR near Nyquist of a stretch row.
 
 The datasheet `doc/datasheet.md` (`make datasheet`) gathers every figure of the sign-off runs at every
 corner, tagged model, schematic, schematic + extracted core, extracted or logic, with the `make corners`
@@ -98,23 +104,24 @@ calibration comes from the model's 4096-sample records below.
 
 The calibration logic runs as RTL with a full-scale sine (0 dBFS, 8.125 MHz, 50 ohm) at the pins for
 the whole search, on the midscale paths of both fine channels. Offsets are the midscale transitions in
-LSB, read by the bench's probe to 1/32 LSB before and after the search.
+LSB, read by the bench's probe to 1/32 LSB before and after the search. The check is the distance of the
+offset after the search from the offset before it moved by the trim step to the found code, at most
+0.125 LSB on every seed.
 
-| Seed | A before | B before | Mismatch before | Trim A | Trim B | A after | B after | Mismatch after (limit 0.35) |
-|---|---|---|---|---|---|---|---|---|
-| 1 | 0.078 | 0.047 | 0.031 | 15 | 15 | -0.203 | -0.172 | 0.031 |
-| 2 | 0.141 | 0.109 | 0.031 | 15 | 15 | -0.109 | -0.141 | 0.031 |
-| 3 | 0.109 | 0.109 | 0.000 | 15 | 15 | -0.141 | -0.141 | 0.000 |
-| 4 | 0.109 | 0.016 | 0.094 | 15 | 15 | -0.141 | -0.234 | 0.094 |
-| 5 | -0.078 | 0.109 | 0.188 | 16 | 15 | -0.078 | -0.109 | 0.031 |
+| Seed | A before | B before | Mismatch before | Trim A | Trim B | A after | B after | Mismatch after (limit 0.35) | Check | Analysis (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.078 | 0.047 | 0.031 | 15 | 15 | -0.172 | -0.172 | 0.000 | 0.020 | 10.1 |
+| 2 | 0.172 | 0.109 | 0.062 | 15 | 15 | -0.078 | -0.141 | 0.062 | 0.011 | 9.6 |
+| 3 | 0.109 | 0.078 | 0.031 | 15 | 15 | -0.141 | -0.141 | 0.000 | 0.020 | 7.5 |
+| 4 | 0.109 | 0.016 | 0.094 | 15 | 15 | -0.172 | -0.234 | 0.062 | 0.042 | 7.0 |
+| 5 | 0.078 | 0.047 | 0.031 | 15 | 15 | -0.172 | -0.172 | 0.000 | 0.020 | 9.3 |
 
-A run of the calibration bench outside CI on the same sources gave the same table. Every seed passes
-the bench's own check that the figures before and after agree through the trim codes. In the CI run of commit 57b326c, before the drivers were widened, seed 5 failed
-that check on channel A (-0.109 LSB before, +0.078 LSB after at the same code 16), and before the
-stage-1 reset of each unit seed 3 failed it on channel B; the failure notes give what was found (the
-share of the sampling-switch charge on one channel's bottom plates shifted during the search). The cause
-is not explained, so the check stays on every seed. A seed takes 9 to 10 CPU minutes, against the
-bench's 15.
+The bench runs at reltol 3e-4. At ngspice's default of 1e-3 the floating stage-2 inputs carried up to
+0.3 mV of solver error at a decision, so a probe reading could move by a few steps: seed 5 read channel
+A at -0.078 LSB before the search and stopped at code 16, where at 3e-4 it reads +0.078 and stops at 15,
+and seed 16 of a 20-seed run failed the check by 0.136 LSB (design review G3, `doc/trim_history.md`).
+The twenty seeds of `make corners` at the new tolerance are in `doc/corners_cal.md`. A seed took 7.0 to
+10.1 minutes of analysis, against the bench's time-out of 30 minutes.
 
 ### Drawn interpolation core (extracted)
 
@@ -279,30 +286,29 @@ which leaves out the loading of the kit's models (7 to 12 s a run). ngspice take
 clock: a probe deck (a transient of a resistor, capacitor and diode) alone gave 196.5 s of analysis for
 196.5 CPU s, and the same deck sharing its core with a busy loop for its first 30 s gave 208.0 s of
 analysis for 188.4 CPU s. So the table is the CPU time where each run had a core to itself, and above it
-where runs shared cores. The whole CI run took 198.8 CPU minutes (196.1 user and
-2.7 system, the children of `.ci/run`) and 31 minutes of wall time, just under the 200 CPU minutes. A
-later CI run of commit 504ccce, whose deck for the core is the same circuit and whose spec figures came
-out the same in every row, took 221.9 CPU minutes and 34 minutes, over the 200. The
-CI run of commit 57b326c, before the model bench, took 275 CPU minutes and 42 minutes, with its converter
-corners at 153 minutes of analysis against 98 here for the same converter deck: a converter Newton
-iteration has cost between 19 and 31 ms on this machine on different days, so the margin of this run lies
-inside that scatter and the budget stays on the open-items list. The planted faults, the build and the
-tests, the loading of the models and the Icarus runs make up the 20 minutes between the table's total
-(178.5 with the drawn core's run) and the CPU time of the run.
+where runs shared cores. The whole CI run took 216.0 CPU minutes (213.4 user and 2.6 system, the
+children of `.ci/run`) and 33 minutes of wall time, over the 200 CPU minutes that keep a run on two cores
+inside the 120-minute stop; the budget stays on the open-items list. The calibration bench at reltol
+3e-4 costs about 14 minutes more than at the default (43.4 against 29.6). The flow and the logic bench, the planted faults,
+the build and the tests, the loading of the models and the Icarus runs make up the rest beside the
+table's total.
 
 | Bench | Runs | Minutes of analysis | Longest run |
 |---|---|---|---|
-| converter | 5 corners | 97.9 | 25.5 (ff_cold) |
-| cal | 5 seeds at tt | 24.3 | 5.3 (seed 5) |
-| model, its block decks (the Icarus part adds about 0.5 a corner) | 5 corners | 17.9 | 4.8 (ff_cold) |
-| converter50 | tt | 16.6 | 16.6 |
-| comparator_offset | 5 seeds at ss_hot | 6.1 | 1.3 |
-| history | tt, ss_cold, ss_hot | 4.1 | 1.4 (ss_cold) |
-| switches | 5 corners | 3.1 | 0.7 (ff_cold) |
-| sampling | tt, ss_cold | 3.0 | 1.5 (ss_cold) |
-| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 4.2 | 1.5 (ss_hot) |
+| converter | 5 corners | 95.1 | 24.9 (ff_cold) |
+| cal | 5 seeds at tt | 43.4 | 10.1 (seed 1) |
+| model, its block decks (the Icarus part adds about 0.5 a corner) | 5 corners | 18.0 | 4.8 (ff_cold) |
+| converter50 | tt | 16.3 | 16.3 |
+| comparator_offset | 5 seeds at ss_hot | 5.9 | 1.3 |
+| history | tt, ss_cold, ss_hot | 3.6 | 1.3 (tt) |
+| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 5.2 | 1.9 (ss_hot) |
+| sampling | tt, ss_cold | 2.9 | 1.5 (ss_cold) |
+| switches | 5 corners | 2.7 | 0.7 (ff_cold) |
 | trim | 5 corners | 1.2 | 0.3 (ff_cold) |
-| comparator, comparator_noise, preamp, ladder, bias | 5 corners each | 0.2 | |
+| comparator, comparator_noise, preamp, preamp_noise, ladder, bias | 5 corners each | 0.2 | |
+
+The flow took 2.6 CPU minutes on two cores and the logic bench about 6 CPU seconds (their logs in
+the run folders of calflow and calbench).
 
 ## Tools
 
