@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import adc, linearity  # noqa: E402
+from measure import adc, blocks, linearity, spice_data  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CORNER_WORDS = {
@@ -195,22 +195,6 @@ def read_codes(path):
     return np.array(codes)
 
 
-def read_parameters(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def read_log_figure(path, name):
-    matches = re.findall(rf"^{name}\s*=\s*(\S+)", Path(path).read_text(), re.MULTILINE)
-    if not matches:
-        raise ValueError(f"{path} gives no {name}")
-    return float(matches[-1])
-
-
 # Sources of figures
 
 def source_tag(run_folder, bench, netlist):
@@ -307,9 +291,9 @@ def plots(run, out, corners_tt, figures):
     # SNDR over the corners against the ideal quantizer at each run's phase
     measured, ideal = [], []
     for corner in CORNERS:
-        log = spec / f"converter/{corner}/post.log"
-        measured.append(read_log_figure(log, "sndr_db"))
-        ideal.append(read_log_figure(log, "ideal_sndr_db"))
+        figures_here = spice_data.log_values(spec / f"converter/{corner}/post.log", ["sndr_db", "ideal_sndr_db"])
+        measured.append(figures_here["sndr_db"])
+        ideal.append(figures_here["ideal_sndr_db"])
     figure, axis = plt.subplots(figsize=(6, 3.2))
     places = np.arange(len(CORNERS))
     axis.plot(places, ideal, "s", label="ideal quantizer at the same phase")
@@ -461,19 +445,13 @@ def main():
         tags[row["name"]] = source_tag(run, bench, netlists.pop() if len(netlists) == 1 else "schematic")
     statuses = statuses_of(report)
 
-    model_log = (run / "spec/model/tt/command.log").read_text()
-    figures = {}
-    for name in ("half_rate_spur_seed", "dnl_seed", "sndr_4096_db", "inl_max_lsb"):
-        match = re.findall(rf"^{name}\s*=\s*(\S+)", model_log, re.MULTILINE)
-        if not match:
-            raise ValueError(f"the model bench's log at tt gives no {name}")
-        figures[name] = float(match[-1])
+    figures = spice_data.log_values(run / "spec/model/tt/command.log", ["half_rate_spur_seed", "dnl_seed"])
     made = plots(run, pictures, "tt", figures)
 
     # noise estimates
     noise_rows = []
     for corner in CORNERS:
-        parameters = read_parameters(run / f"spec/model/{corner}/model_params.txt")
+        parameters = blocks.read_params(run / f"spec/model/{corner}/model_params.txt")
         preamp = [entry[2] for entry in values if entry[0] == "preamp_noise" and corner_of(entry[1]) == corner]
         comparator = [entry[2] for entry in values if entry[0] == "comparator_noise" and corner_of(entry[1]) == corner]
         if len(preamp) != 1 or len(comparator) != 1:
