@@ -83,6 +83,13 @@ def disagreement(found, step=TRIM_STEP_LSB):
     return worst
 
 
+def check_agreement(found):
+    """Fail a seed whose offsets before and after calibration disagree through the trim step."""
+    if found["trim_disagreement_lsb"] > AGREEMENT_LSB:
+        raise ValueError(f"the offsets before and after calibration disagree by {found['trim_disagreement_lsb']:.3f} "
+                         f"LSB with the trim step of {TRIM_STEP_LSB} LSB a code, more than {AGREEMENT_LSB}")
+
+
 def isolation(values):
     """The sine at the pins and what reaches the inner lines during the search: the largest difference and
     common mode, and the amplitude of the part of the difference that follows the sine, from its products
@@ -127,9 +134,7 @@ def main():
           f"{found['offset_a_after_lsb']:+.4f} and {found['offset_b_after_lsb']:+.4f} LSB")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    if found["trim_disagreement_lsb"] > AGREEMENT_LSB:
-        raise ValueError(f"the offsets before and after calibration disagree by {found['trim_disagreement_lsb']:.3f} "
-                         f"LSB with the trim step of {TRIM_STEP_LSB} LSB a code, more than {AGREEMENT_LSB}")
+    check_agreement(found)
 
 
 if __name__ == "__main__":

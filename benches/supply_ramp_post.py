@@ -44,10 +44,9 @@ def main():
           f"offsets after {found['offset_a_after_lsb']:+.4f} and {found['offset_b_after_lsb']:+.4f} LSB")
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    if found.get("trim_disagreement_lsb", 0.0) > cal_post.AGREEMENT_LSB:
-        raise ValueError(f"the offsets before and after calibration disagree by {found['trim_disagreement_lsb']:.3f} "
-                         f"LSB with the trim step of {cal_post.TRIM_STEP_LSB} LSB a code, more than "
-                         f"{cal_post.AGREEMENT_LSB}")
+    # The ramp run has no reading before the calibration, so only the settled run is checked
+    if "trim_disagreement_lsb" in found:
+        cal_post.check_agreement(found)
 
 
 if __name__ == "__main__":
