@@ -178,7 +178,7 @@ PYTHON_EXE ?= python3
 
 flow:
 	python3 benches/calflow.py
-	$(PYTHON_EXE) flow/cal_ctrl/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/flow/results/sky130hd/cal_ctrl/base/6_final.gds doc/cal_ctrl_layout.png 560 560
 
 # Datasheet from the sign-off runs in build/signoff (make signoff or .ci/run) and the make corners
 # summaries in doc/, the calibration part from doc/corners_cal.md; writes doc/datasheet.md and its plots

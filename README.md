@@ -277,7 +277,7 @@ at both corners, since the platform has one rule set. The hot Liberty at both en
 
 ![Routed calibration logic](doc/cal_ctrl_layout.png)
 
-The picture is drawn by `flow/cal_ctrl/layout_png.py` from the flow's GDS.
+The picture is drawn by `scripts/layout_png.py` from the flow's GDS, as is that of the drawn core.
 
 ### Simulation cost
 
@@ -375,10 +375,10 @@ runs and from the recorded `make corners` summary in `doc/corners.md`:
 | `benches/` | ngspice decks and their post scripts |
 | `measure/` | measurement code (decoding, spectra, zero crossings, trim, linearity, block figures of the model) |
 | `rtl/` | calibration logic |
-| `flow/` | OpenROAD flow configuration, constraints, slack measurement and picture script of the calibration logic |
+| `flow/` | OpenROAD flow configuration, constraints and slack measurement of the calibration logic |
 | `model/` | real-number SystemVerilog model, one block a file, its testbench and runner |
-| `layout/` | Magic script of the drawn interpolation core, and its picture |
-| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield, datasheet |
+| `layout/` | Magic script of the drawn interpolation core |
+| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield, datasheet, layout pictures, supply-ramp and trim-history decks |
 | `signoff/` | sign-off configurations (macro, drawn core, crossed corners), locked limits and open items |
 | `doc/` | datasheet, design review, offset budget, crossed corners, make corners summary, supply-ramp calibration and design failure notes |
 | `tests/` | tests of the measurement code and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
