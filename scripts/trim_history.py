@@ -7,7 +7,13 @@ import struct
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import spice_data  # noqa: E402
+
 COSIM = ROOT / "build" / "rtl" / "cal_bench.vvp"
 
 # Trim code schedules of channel A, as (clock rise, code) with rises counted from the first one, and
@@ -144,21 +150,6 @@ def read_raw(path):
     return {name: values[index::count] for index, name in enumerate(names)}
 
 
-def value_at(times, values, time):
-    low, high = 0, len(times) - 1
-    if not times[0] <= time <= times[-1]:
-        raise ValueError(f"time {time} outside the run")
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= time:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    weight = 0.0 if span == 0 else (time - times[low]) / span
-    return values[low] + weight * (values[high] - values[low])
-
-
 def crossings(times, values, threshold, rising):
     sign = 1 if rising else -1
     return [times[index] + (times[index + 1] - times[index]) * (values[index] - threshold)
@@ -170,8 +161,8 @@ def crossings(times, values, threshold, rising):
 def compare(args):
     first = read_raw(args.first)
     second = read_raw(args.second)
-    times = [abs(time) for time in first["time"]]
-    other_times = [abs(time) for time in second["time"]]
+    times = np.abs(first["time"])
+    other_times = np.abs(second["time"])
     nodes = [name for name in first if name != "time" and name in second]
     if args.nodes:
         missing = [node for node in args.nodes if node not in nodes]
@@ -192,8 +183,8 @@ def compare(args):
     # Print the differences in mV, largest first
     rows = []
     for node in nodes:
-        pairs = [(value_at(times, first[node], instant), value_at(other_times, second[node], instant))
-                 for instant in instants]
+        pairs = list(zip(spice_data.sample(times, first[node], instants),
+                         spice_data.sample(other_times, second[node], instants)))
         rows.append((max(abs(b - a) for a, b in pairs), node, pairs))
     rows.sort(reverse=True)
     if args.nodes:

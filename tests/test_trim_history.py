@@ -65,7 +65,7 @@ class RawTest(unittest.TestCase):
                             [(0.0, 1.8, 0.9), (1e-9, 0.0, 0.8), (2e-9, 1.8, 0.7)])
             data = trim_history.read_raw(path)
         self.assertEqual(sorted(data), ["a_samp", "time", "xpath_a.g2p"])
-        self.assertAlmostEqual(trim_history.value_at(data["time"], data["xpath_a.g2p"], 0.5e-9), 0.85)
+        self.assertAlmostEqual(trim_history.spice_data.sample(data["time"], data["xpath_a.g2p"], [0.5e-9])[0], 0.85)
         falls = trim_history.crossings(data["time"], data["a_samp"], 0.9, rising=False)
         rises = trim_history.crossings(data["time"], data["a_samp"], 0.9, rising=True)
         self.assertEqual(len(falls), 1)
@@ -87,7 +87,7 @@ class RawTest(unittest.TestCase):
 
     def test_time_outside_fails(self):
         with self.assertRaises(ValueError):
-            trim_history.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+            trim_history.spice_data.sample([0.0, 1.0], [0.0, 1.0], [2.0])
 
 
 if __name__ == "__main__":
