@@ -35,7 +35,7 @@ build/rtl/cal_bench.vvp: rtl/cal_ctrl.sv benches/offset_probe.sv benches/cal_ben
 	iverilog -g2012 -s cal_bench_top -o $@ $^
 
 # Whole converter at the typical corner
-typical: netlist rtl
+typical: netlist rtl layout
 	signoff sim $(CONFIG) converter --corner tt --out build/signoff/typical
 
 # Block benches once at the crossings of process, supply, temperature and passives; the table goes
@@ -43,7 +43,7 @@ typical: netlist rtl
 CROSSED := ss_cold_1v98,ff_hot_1v62,ss_hot_rc_low,ss_cold_rc_low,ff_cold_rc_high,ff_hot_rc_high
 CROSSED_BENCHES := comparator preamp ladder bias switches trim core sampling history
 
-crossed: netlist rtl
+crossed: netlist rtl layout
 	@rm -rf build/signoff/crossed
 	@status=0; for bench in $(CROSSED_BENCHES); do \
 	  signoff sim signoff/crossed/crossed.toml $$bench --corner $(CROSSED) -j 2 --out build/signoff/crossed/$$bench || status=1; \
@@ -154,15 +154,20 @@ MODEL_CORNER ?= tt
 model: netlist layout
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
 
-# Drawn interpolation core: draw it, then DRC, LVS, extraction and the core bench on the extracted
-# netlist; prints the zero-crossing error and the gain at each corner, failures too
+# Drawn blocks, one Magic script each in layout/, each writing build/layout/<script>.gds. make core checks
+# the interpolation core (DRC, LVS, extraction and the core bench on the extracted netlist) and prints the
+# zero-crossing error and the gain at each corner, failures too
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 layout: netlist
 	@mkdir -p build/layout
-	@echo "draw layout/interp_core.tcl"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/interp_core.tcl > build/layout/draw.log 2>&1 \
-	  && test -s build/layout/interp_core.gds || { cat build/layout/draw.log; exit 1; }
+	@for name in $(LAYOUTS); do \
+	  echo "draw layout/$$name.tcl"; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$name.tcl > build/layout/$$name.log 2>&1 \
+	    && test -s build/layout/$$name.gds || { cat build/layout/$$name.log; exit 1; }; \
+	done
 
 core: layout
 	signoff run signoff/interp_core.toml; \
