@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: all netlist rtl layout typical corners crossed cal supply-ramp trim-history calbench model core flow datasheet \
+.PHONY: all netlist rtl layout typical corners crossed cal supply-ramp trim-history calbench model yield core flow datasheet \
   test signoff clean
 
 all: netlist rtl
@@ -153,6 +153,22 @@ supply-ramp: netlist rtl layout
 MODEL_CORNER ?= tt
 model: netlist layout
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER)
+
+# Half-rate spur yield: the model bench's block decks at every corner, then the model on YIELD_SEEDS fixed
+# seeds with each corner's parameters; writes doc/spur_yield.md, failures too
+YIELD_CORNERS ?= $(CORNERS)
+YIELD_SEEDS ?= 1000
+YIELD_JOBS ?= 5
+
+yield: netlist layout
+	@mkdir -p build/yield; status=0; \
+	  echo "yield: model bench at $(strip $(YIELD_CORNERS)), log in build/yield/model.log"; \
+	  signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(strip $(YIELD_CORNERS))) -j $(YIELD_JOBS) \
+	    --out build/yield/model > build/yield/model.log 2>&1 || status=1; \
+	  tail -n 12 build/yield/model.log; \
+	  python3 scripts/spur_yield.py build/yield/model doc/spur_yield.md --corners $(subst $(space),$(comma),$(strip $(YIELD_CORNERS))) \
+	    --seeds $(YIELD_SEEDS) --jobs $(YIELD_JOBS) || status=1; \
+	  exit $$status
 
 # Drawn blocks, one Magic script each in layout/, each writing build/layout/<script>.gds. make core checks
 # the interpolation core (DRC, LVS, extraction and the core bench on the extracted netlist) and prints the

@@ -25,7 +25,8 @@ _SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 RUNNER = ROOT / "model" / "run_model.py"
 
 # Longest first, two at once
-ORDER = ["core", "comparator_array", "coarse", "trim", "sampling", "noise"]
+ORDER = ["core", "comparator_array", "channels", "coarse", "trim", "sampling", "noise"]
+MISMATCH_DECKS = ["comparator_array", "channels"]
 PARALLEL = 2
 MISMATCH_OFF = ".param MC_MM_SWITCH=0"
 _ERROR = re.compile(r"^\s*Error\b")
@@ -106,7 +107,7 @@ def run_all(run, places):
             name = waiting.pop(0)
             folder = run / name
             deck_places = dict(places)
-            if name == "comparator_array":
+            if name in MISMATCH_DECKS:
                 deck_places["HEADER"] = places["HEADER_MISMATCH"]
             prepare(name, folder, deck_places)
             log = open(folder / f"{name}.log", "w")
@@ -150,6 +151,18 @@ def array_figures(folder):
     if len(outside):
         raise ValueError(f"comparators {', '.join(str(k + 1) for k in outside)} trip outside the search range")
     return count, *blocks.offset_statistics(trips, couplings)
+
+
+def channel_figures(folder):
+    log = folder / "channels.log"
+    given = spice_data.log_values(log, ["bench_fronts", "bench_rate", "bench_level"])
+    count = int(given["bench_fronts"])
+    names = [f"front{c}_{edge}" for edge in ("offset", "ramp", "plus", "minus") for c in range(1, count + 1)]
+    held = spice_data.log_values(log, names)
+    offset, ramp, plus, minus = (np.array([held[f"front{c}_{edge}"] for c in range(1, count + 1)])
+                                 for edge in ("offset", "ramp", "plus", "minus"))
+    gains, instants = blocks.channel_fronts(offset, ramp, plus, minus, given["bench_rate"], given["bench_level"])
+    return (count, *blocks.channel_mismatch(gains, instants))
 
 
 def coarse_figures(folder, vdd):
@@ -204,6 +217,7 @@ def main():
     # Extract the figures of every deck
     errors, gain = core_figures(run / "core")
     count, offset_mean, offset_sigma = array_figures(run / "comparator_array")
+    fronts, skew_sigma, gain_sigma = channel_figures(run / "channels")
     coarse_errors, coarse_gains = coarse_figures(run / "coarse", vdd)
     shifts = trim_figures(run / "trim")
     delay = sampling_figure(run / "sampling")
@@ -211,7 +225,7 @@ def main():
     values = {"lsb_mv": blocks.LSB_MV, "temp_c": temp_c, "core_gain": gain, "coarse_gain": float(coarse_gains.mean()),
               "comparator_offset_sigma_mv": offset_sigma, "comparator_offset_mean_mv": offset_mean,
               "comparator_noise_uv": comparator_noise, "sampling_noise_uv": sampling_noise,
-              "sample_delay_ns": delay}
+              "sample_delay_ns": delay, "channel_skew_sigma_ps": skew_sigma, "channel_gain_sigma": gain_sigma}
     values.update({f"zc_error_{j}": errors[j] for j in range(blocks.FINE_COMPARATORS)})
     values.update({f"coarse_error_{k}": coarse_errors[k] for k in range(blocks.COARSE_COMPARATORS)})
     values.update({f"trim_shift_{k}": shifts[k] for k in range(blocks.TRIM_CODES)})
@@ -222,6 +236,7 @@ def main():
         f"Transistor part of the model at {env['SIGNOFF_CORNER']}, written by benches/model.py from its block decks",
         "zc_error_* and core_gain: interp_core extracted from its layout; every other figure: schematics",
         f"comparator offset: {count} comparators, mismatch on, the header's fixed seed",
+        f"channel gain and skew: {fronts} channel fronts, mismatch on, the header's fixed seed",
         "comparator_noise_uv and sampling_noise_uv are estimates (.noise and kT/C)",
     ])
     progress(f"core gain {gain:.3f}, largest zero-crossing error {np.max(np.abs(errors)):.4f} LSB (extracted)")
@@ -229,6 +244,7 @@ def main():
              f"coarse errors {coarse_errors.min():.3f} to {coarse_errors.max():.3f} LSB")
     progress(f"comparator offset at the pins {offset_sigma:.3f} mV sigma, {offset_mean:.3f} mV mean, "
              f"{offset_sigma / (gain * blocks.LSB_MV):.4f} LSB sigma through the core gain")
+    progress(f"channel fronts: sampling instant {skew_sigma:.2f} ps sigma, gain {gain_sigma:.2e} sigma")
     progress(f"trim shift {shifts[0]:.4f} to {shifts[-1]:.4f} LSB, sampling instant {delay:.4f} ns after the clock rise")
     progress(f"comparator noise {comparator_noise:.1f} uV, sampling noise {sampling_noise:.1f} uV (estimates)")
     for name in ORDER:

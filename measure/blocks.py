@@ -17,7 +17,7 @@ NAMES = (["lsb_mv", "temp_c"]
          + [f"coarse_error_{k}" for k in range(COARSE_COMPARATORS)] + ["coarse_gain"]
          + [f"trim_shift_{k}" for k in range(TRIM_CODES)]
          + ["comparator_offset_sigma_mv", "comparator_offset_mean_mv", "comparator_noise_uv",
-            "sampling_noise_uv", "sample_delay_ns"])
+            "sampling_noise_uv", "sample_delay_ns", "channel_skew_sigma_ps", "channel_gain_sigma"])
 
 _ARRAY_LINE = re.compile(r"^\s*comparator_(\d+)\s*=(.*)$")
 _PARAMETER_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -106,6 +106,32 @@ def sampling_instant(center, rate, held):
     if not rate > 0:
         raise ValueError(f"the ramp rate {rate} is not positive")
     return center + held / rate
+
+
+def channel_fronts(offset, ramp, plus, minus, rate, level):
+    """Gain and sampling instant of each channel front from its held values: a zero input, a ramp of this rate
+    (V/s) through zero at the bench's centre, and settled inputs of plus and minus level (V). Returns the gains
+    and the instants (s) against the centre."""
+    values = [np.asarray(value, dtype=float) for value in (offset, ramp, plus, minus)]
+    if any(value.shape != values[0].shape for value in values) or values[0].ndim != 1 or len(values[0]) < 2:
+        raise ValueError(f"need two or more fronts with four held values each, got {[v.shape for v in values]}")
+    if not all(np.all(np.isfinite(value)) for value in values):
+        raise ValueError("a held value is not a number")
+    if not (rate > 0 and level > 0):
+        raise ValueError(f"the ramp rate {rate} and the level {level} must be positive")
+    offset, ramp, plus, minus = values
+    gains = (plus - minus) / (2 * level)
+    if np.any(gains <= 0.5) or np.any(gains > 1.5):
+        raise ValueError(f"a front's gain lies outside 0.5 to 1.5: {gains}")
+    return gains, (ramp - offset) / (gains * rate)
+
+
+def channel_mismatch(gains, instants):
+    """Sigma over the fronts of the sampling instant (ps) and of the gain relative to its mean."""
+    gains, instants = np.asarray(gains, dtype=float), np.asarray(instants, dtype=float)
+    if gains.shape != instants.shape or gains.ndim != 1 or len(gains) < 2:
+        raise ValueError(f"need two or more gains with their instants, got {gains.shape} and {instants.shape}")
+    return float(1e12 * instants.std(ddof=1)), float(gains.std(ddof=1) / gains.mean())
 
 
 def kt_over_c_uv(capacitance, temp_c):

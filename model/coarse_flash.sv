@@ -17,7 +17,8 @@ module coarse_flash #(
     int mismatch_seed, noise_seed, first, last;
     logic [14:0] decision;
 
-    // The flash's own kT/C noise is left out, because the 8 LSB of overlap in the fine window hides it.
+    // The flash's own kT/C noise and sampling skew are left out, because the 8 LSB of overlap in the fine
+    // window hides them.
     track_hold #(
         .BLOCK(BLOCK),
         .THERMAL_NOISE(0)
@@ -25,6 +26,7 @@ module coarse_flash #(
         .clk(clk),
         .enable(1'b1),
         .vin(vin),
+        .vin_slope(0.0),
         .held(held)
     );
 

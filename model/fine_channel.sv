@@ -8,6 +8,7 @@ module fine_channel #(
     input  logic        sampling,
     input  logic        bank_on,
     input  real         vin,
+    input  real         vin_slope,
     input  int          segment,
     input  logic [4:0]  trim_code,
     output logic [32:0] fine
@@ -27,6 +28,7 @@ module fine_channel #(
         .clk(clk),
         .enable(sampling),
         .vin(vin),
+        .vin_slope(vin_slope),
         .held(held)
     );
 
@@ -35,9 +37,21 @@ module fine_channel #(
         .shift(shift)
     );
 
-    // Draw each comparator's offset at its input pins, and restart the noise
+    real gain_error, skew_ps;
+
+    // Draw the channel's gain and sampling instant and each comparator's offset at its input pins, and
+    // restart the noise
     task automatic draw_mismatch(input int seed, input bit with_mismatch);
         real scale;
+        int front_seed;
+        front_seed = stream_seed(seed, 300 + BLOCK);
+        gain_error = 0.0;
+        skew_ps = 0.0;
+        if (with_mismatch) begin
+            gain_error = channel_gain_sigma * 1.0e-6 * $dist_normal(front_seed, 0, 1000000);
+            skew_ps = channel_skew_sigma_ps * 1.0e-6 * $dist_normal(front_seed, 0, 1000000);
+        end
+        sampling_units.set_mismatch(gain_error, skew_ps);
         scale = 1.0 / (core_gain * lsb_mv);
         mismatch_seed = stream_seed(seed, 100 + BLOCK);
         for (int j = 0; j < FINE_COMPARATORS; j++) begin

@@ -21,10 +21,10 @@ module model_bench;
     logic [14:0] coarse;
     logic [32:0] fine_a, fine_b;
     logic chan;
-    real vin;
+    real vin, vin_slope;
 
     string parameter_file;
-    int seeds, sine_cycles, nyquist_cycles, per_code;
+    int seeds, first_seed, sine_cycles, nyquist_cycles, per_code;
 
     // Calibration logic, or fixed trim codes as in the converter bench
     assign cal_short = calibrate ? logic_short : 1'b0;
@@ -33,6 +33,7 @@ module model_bench;
 
     needle_interp_model dut (
         .vin(vin),
+        .vin_slope(vin_slope),
         .clk(clk),
         .rst_n(rst_n),
         .cal_short(cal_short),
@@ -101,13 +102,17 @@ module model_bench;
         endcase
     endfunction
 
-    // Drive the input with its value at the coming sampling instant, 1 ps ahead of it, so that every
-    // sample is exact without a fine time grid.
-    initial vin = 0.0;
+    // Drive the input with its value and slope (V/ns) at the coming sampling instant, 1 ps ahead of it, so
+    // that every sample is exact without a fine time grid.
+    initial begin
+        vin = 0.0;
+        vin_slope = 0.0;
+    end
 
     always @(posedge clk) begin
         #(sample_delay_ns - 0.001);
         vin = source($realtime + 0.001);
+        vin_slope = (source($realtime + 0.002) - source($realtime)) / 0.002;
     end
 
     // Read each sample's coarse bits half a period after the next rise and its channel's fine bits half a
@@ -194,8 +199,9 @@ module model_bench;
         before_b = dut.channel_b.midscale_offset(5'd16);
         after_a = dut.channel_a.midscale_offset(trim_a);
         after_b = dut.channel_b.midscale_offset(trim_b);
-        $fdisplay(calibration_file, "%0d %0d %0d %.5f %.5f %.5f %.5f", seed, trim_a, trim_b, before_a, before_b,
-                  after_a, after_b);
+        $fdisplay(calibration_file, "%0d %0d %0d %.5f %.5f %.5f %.5f %.4e %.4e %.4f %.4f", seed, trim_a, trim_b,
+                  before_a, before_b, after_a, after_b, dut.channel_a.gain_error, dut.channel_b.gain_error,
+                  dut.channel_a.skew_ps, dut.channel_b.skew_ps);
         $display("model_bench: seed %0d calibrated at period %0d, trim codes %0d and %0d, midscale %.3f and %.3f LSB",
                  seed, period, trim_a, trim_b, after_a, after_b);
     endtask
@@ -212,6 +218,7 @@ module model_bench;
 
         if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "model_bench: +params= is missing");
         seeds = required("seeds");
+        if (!$value$plusargs("first_seed=%d", first_seed)) first_seed = 1;
         sine_cycles = required("sine_cycles");
         nyquist_cycles = required("nyquist_cycles");
         per_code = required("per_code");
@@ -223,10 +230,11 @@ module model_bench;
         $display("model_bench: parameters from %s", parameter_file);
 
         calibration_file = $fopen("calibration.txt", "w");
-        $fdisplay(calibration_file, "seed trim_a trim_b before_a_lsb before_b_lsb residual_a_lsb residual_b_lsb");
+        $fdisplay(calibration_file, {"seed trim_a trim_b before_a_lsb before_b_lsb residual_a_lsb residual_b_lsb ",
+                                     "gain_error_a gain_error_b skew_a_ps skew_b_ps"});
 
         // Calibrate each seed, then record the long sine, the sine near fs/2 and the ramp
-        for (int seed = 1; seed <= seeds; seed++) begin
+        for (int seed = first_seed; seed < first_seed + seeds; seed++) begin
             calibrate_seed(seed);
             record($sformatf("sine_seed%02d.txt", seed), SINE, next_even_start(), LONG_SAMPLES, sine_cycles);
             record($sformatf("nyquist_seed%02d.txt", seed), SINE, next_even_start(), LONG_SAMPLES, nyquist_cycles);

@@ -6,7 +6,7 @@ package model_parameters;
     localparam int FINE_COMPARATORS = 33;
     localparam int COARSE_COMPARATORS = 15;
     localparam int TRIM_CODES = 32;
-    localparam int SCALARS = 9;
+    localparam int SCALARS = 11;
 
     // Latches follow a strobe after about a comparator's decision time (0.5 to 0.9 ns on transistors)
     localparam real DECISION_NS = 1.0;
@@ -23,6 +23,8 @@ package model_parameters;
     real comparator_noise_uv;
     real sampling_noise_uv;
     real sample_delay_ns;
+    real channel_skew_sigma_ps;
+    real channel_gain_sigma;
 
     // Store one value under its name, or return 0 for an unknown name
     function automatic bit store(input string name, input real value);
@@ -48,6 +50,8 @@ package model_parameters;
         else if (name == "comparator_noise_uv") comparator_noise_uv = value;
         else if (name == "sampling_noise_uv") sampling_noise_uv = value;
         else if (name == "sample_delay_ns") sample_delay_ns = value;
+        else if (name == "channel_skew_sigma_ps") channel_skew_sigma_ps = value;
+        else if (name == "channel_gain_sigma") channel_gain_sigma = value;
         else return 0;
         return 1;
     endfunction

@@ -3,6 +3,7 @@
 
 module needle_interp_model (
     input  real         vin,
+    input  real         vin_slope,
     input  logic        clk,
     input  logic        rst_n,
     input  logic        cal_short,
@@ -14,11 +15,12 @@ module needle_interp_model (
     output logic        chan
 );
 
-    real vin_inner;
+    real vin_inner, slope_inner;
     int segment_a, segment_b;
 
     // Hold the inner input lines at common mode while calibrating
     assign vin_inner = cal_short ? 0.0 : vin;
+    assign slope_inner = cal_short ? 0.0 : vin_slope;
 
     channel_toggle toggle (
         .clk(clk),
@@ -54,6 +56,7 @@ module needle_interp_model (
         .sampling(~chan),
         .bank_on(chan),
         .vin(vin_inner),
+        .vin_slope(slope_inner),
         .segment(segment_a),
         .trim_code(trim_a),
         .fine(fine_a)
@@ -66,6 +69,7 @@ module needle_interp_model (
         .sampling(chan),
         .bank_on(~chan),
         .vin(vin_inner),
+        .vin_slope(slope_inner),
         .segment(segment_b),
         .trim_code(trim_b),
         .fine(fine_b)

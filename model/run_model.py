@@ -41,10 +41,10 @@ POSITIVE = ["lsb_mv", "core_gain", "coarse_gain"]
 NOT_NEGATIVE = ["comparator_offset_sigma_mv", "comparator_noise_uv", "sampling_noise_uv"]
 
 CALIBRATION_COLUMNS = ["seed", "trim_a", "trim_b", "before_a_lsb", "before_b_lsb", "residual_a_lsb",
-                       "residual_b_lsb"]
+                       "residual_b_lsb", "gain_error_a", "gain_error_b", "skew_a_ps", "skew_b_ps"]
 SEED_COLUMNS = ["seed", "cal_trim_a", "cal_trim_b", "cal_before_a_lsb", "cal_before_b_lsb", "cal_residual_a_lsb",
-                "cal_residual_b_lsb", "half_rate_spur_dbc", "sndr_db", "dnl_max_lsb", "inl_max_lsb",
-                "missing_codes", "sfdr_nyquist_dbc"]
+                "cal_residual_b_lsb", "gain_error_a", "gain_error_b", "skew_a_ps", "skew_b_ps", "half_rate_spur_dbc",
+                "image_tone_dbc", "sndr_db", "dnl_max_lsb", "inl_max_lsb", "missing_codes", "sfdr_nyquist_dbc"]
 
 
 class ModelError(Exception):
@@ -87,11 +87,11 @@ def compile_model(folder):
         progress(result.stderr.strip())
 
 
-def run_bench(folder, parameter_file, seeds, trim_a=MID_CODE, trim_b=MID_CODE):
+def run_bench(folder, parameter_file, seeds, trim_a=MID_CODE, trim_b=MID_CODE, first_seed=1):
     """Run the compiled bench in the run folder and return its CPU seconds; every line it prints goes to stderr."""
     command = ["vvp", "-n", BENCH, f"+params={Path(parameter_file).resolve()}", f"+seeds={seeds}",
                f"+sine_cycles={SINE_CYCLES}", f"+nyquist_cycles={NYQUIST_CYCLES}", f"+per_code={PER_CODE}",
-               f"+trim_a={trim_a}", f"+trim_b={trim_b}"]
+               f"+trim_a={trim_a}", f"+trim_b={trim_b}", f"+first_seed={first_seed}"]
     progress(f"run {' '.join(command)} in {folder}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines = []
@@ -138,7 +138,7 @@ def read_record(path, samples):
     return codes, channels
 
 
-def read_calibration(path, seeds):
+def read_calibration(path, seeds, first_seed=1):
     """Trim codes and midscale offsets of each seed, in seed order."""
     path = Path(path)
     if not path.is_file():
@@ -161,8 +161,8 @@ def read_calibration(path, seeds):
         if not (0 <= row["trim_a"] < TRIM_CODES and 0 <= row["trim_b"] < TRIM_CODES):
             raise ModelError(f"{path}, line {number}: a trim code outside 0 to {TRIM_CODES - 1}")
         table.append(row)
-    if [row["seed"] for row in table] != list(range(1, seeds + 1)):
-        raise ModelError(f"{path} does not hold seeds 1 to {seeds} in order")
+    if [row["seed"] for row in table] != list(range(first_seed, first_seed + seeds)):
+        raise ModelError(f"{path} does not hold seeds {first_seed} to {first_seed + seeds - 1} in order")
     return table
 
 
@@ -176,7 +176,10 @@ def seed_figures(folder, calibration):
     for channel in "ab":
         found[f"cal_before_{channel}_lsb"] = calibration[f"before_{channel}_lsb"]
         found[f"cal_residual_{channel}_lsb"] = calibration[f"residual_{channel}_lsb"]
+        found[f"gain_error_{channel}"] = calibration[f"gain_error_{channel}"]
+        found[f"skew_{channel}_ps"] = calibration[f"skew_{channel}_ps"]
     found["half_rate_spur_dbc"] = adc.spur_dbc(sine, SINE_CYCLES, LONG_SAMPLES // 2)
+    found["image_tone_dbc"] = adc.spur_dbc(sine, SINE_CYCLES, LONG_SAMPLES // 2 - SINE_CYCLES)
     found["sndr_db"] = adc.sndr_db(sine, SINE_CYCLES)
     found |= linearity.figures(ramp)
     found["sfdr_nyquist_dbc"] = adc.sfdr_db(nyquist, NYQUIST_CYCLES)
@@ -198,6 +201,7 @@ def summary(table):
     """Figures over the seeds, worst first."""
     spur = worst(table, "half_rate_spur_dbc", highest=True)
     differential = worst(table, "dnl_max_lsb", highest=True)
+    image = worst(table, "image_tone_dbc", highest=True)
     return {"half_rate_spur_dbc": spur["half_rate_spur_dbc"],
             "dnl_max_lsb": differential["dnl_max_lsb"],
             "missing_codes": worst(table, "missing_codes", highest=True)["missing_codes"],
@@ -207,6 +211,8 @@ def summary(table):
             "half_rate_spur_trim_a": spur["cal_trim_a"],
             "half_rate_spur_trim_b": spur["cal_trim_b"],
             "dnl_seed": differential["seed"],
+            "image_tone_dbc": image["image_tone_dbc"],
+            "image_tone_seed": image["seed"],
             "inl_max_lsb": worst(table, "inl_max_lsb", highest=True)["inl_max_lsb"]}
 
 
@@ -264,7 +270,7 @@ def main(argv):
 
     order = ["half_rate_spur_dbc", "dnl_max_lsb", "missing_codes", "sfdr_nyquist_dbc", "sndr_64_db",
              "half_rate_spur_seed", "half_rate_spur_misses", "half_rate_spur_trim_a", "half_rate_spur_trim_b",
-             "dnl_seed", "inl_max_lsb", "sndr_4096_db"]
+             "dnl_seed", "inl_max_lsb", "sndr_4096_db", "image_tone_dbc", "image_tone_seed"]
     for name in order:
         value = figures[name]
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")

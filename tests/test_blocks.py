@@ -122,6 +122,33 @@ class Estimates(unittest.TestCase):
             blocks.kt_over_c_uv(100e-15, -300)
 
 
+class ChannelFronts(unittest.TestCase):
+    def test_known_fronts(self):
+        # gains 0.98 and 0.99, offsets 0.5 and -0.2 mV, instants 40 ps early and 60 ps late on 27 mV/ns
+        gains, instants = blocks.channel_fronts(
+            offset=[0.5e-3, -0.2e-3], ramp=[0.5e-3 - 0.98 * 27e6 * 40e-12, -0.2e-3 + 0.99 * 27e6 * 60e-12],
+            plus=[0.5e-3 + 0.98 * 0.3, -0.2e-3 + 0.99 * 0.3], minus=[0.5e-3 - 0.98 * 0.3, -0.2e-3 - 0.99 * 0.3],
+            rate=27e6, level=0.3)
+        self.assertEqual(gains.round(6).tolist(), [0.98, 0.99])
+        self.assertAlmostEqual(instants[0], -40e-12, delta=1e-16)
+        self.assertAlmostEqual(instants[1], 60e-12, delta=1e-16)
+
+    def test_sigmas_in_either_order(self):
+        for order in (slice(None), slice(None, None, -1)):
+            skew, gain = blocks.channel_mismatch(np.array([0.99, 1.01])[order], np.array([-1e-12, 1e-12])[order])
+            self.assertAlmostEqual(skew, 2 ** 0.5, places=9)
+            self.assertAlmostEqual(gain, 0.02 / 2 ** 0.5, places=9)
+
+    def test_garbled_fronts_fail(self):
+        good = dict(offset=[0, 0], ramp=[0, 0], plus=[0.3, 0.3], minus=[-0.3, -0.3], rate=27e6, level=0.3)
+        for change in ({"plus": [0.3, np.nan]}, {"plus": [0.3]}, {"minus": [0.3, 0.3]}, {"rate": 0},
+                       {"offset": [0], "ramp": [0], "plus": [0.3], "minus": [-0.3]}):
+            with self.assertRaises(ValueError, msg=str(change)):
+                blocks.channel_fronts(**(good | change))
+        with self.assertRaises(ValueError):
+            blocks.channel_mismatch([1.0], [0.0])
+
+
 class ParameterFile(unittest.TestCase):
     def test_written_file_reads_back(self):
         values = {name: 0.001 * index - 0.05 for index, name in enumerate(blocks.NAMES)}

@@ -49,7 +49,7 @@ def figures(text):
 class ParameterFile(unittest.TestCase):
     def test_nominal_file_reads(self):
         found = run_model.read_parameters(NOMINAL)
-        self.assertEqual(len(found), 89)
+        self.assertEqual(len(found), 91)
         self.assertEqual(found["core_gain"], 14)
         self.assertAlmostEqual(found["trim_shift_17"] - found["trim_shift_16"], 0.239)
 
@@ -107,7 +107,8 @@ class Worst(unittest.TestCase):
     @staticmethod
     def row(seed, spur, dnl, sfdr, missing=0):
         return {"seed": seed, "cal_trim_a": seed, "cal_trim_b": seed + 1, "half_rate_spur_dbc": spur,
-                "dnl_max_lsb": dnl, "inl_max_lsb": dnl / 2, "missing_codes": missing, "sfdr_nyquist_dbc": sfdr}
+                "dnl_max_lsb": dnl, "inl_max_lsb": dnl / 2, "missing_codes": missing, "sfdr_nyquist_dbc": sfdr,
+                "image_tone_dbc": spur - 10 * seed}
 
     def test_worst_seed_in_either_order(self):
         first, second = self.row(1, -60.0, 0.45, 58.0, 1), self.row(2, -54.0, 0.30, 66.0)
@@ -122,6 +123,7 @@ class Worst(unittest.TestCase):
             self.assertEqual(found["inl_max_lsb"], 0.225)
             self.assertEqual(found["missing_codes"], 1)
             self.assertEqual(found["sfdr_nyquist_dbc"], 58.0)
+            self.assertEqual((found["image_tone_dbc"], found["image_tone_seed"]), (-70.0, 1))
 
     def test_garbled_seed_fails(self):
         with self.assertRaises(run_model.ModelError):
@@ -159,6 +161,28 @@ class HalfRateSpur(unittest.TestCase):
                                        delta=0.03)
 
 
+class ImageTone(unittest.TestCase):
+    """Channel gain and skew drawn large, against the arithmetic of the interleaving image: gain errors g and
+    skews t of the two channels give a tone at fs/2 - fin of |(g_a - g_b) / 2 + j pi fin (t_a - t_b)| against
+    the signal."""
+
+    def test_drawn_mismatch_gives_its_image(self):
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            parameters = edited(folder, changes={"channel_skew_sigma_ps": "30", "channel_gain_sigma": "0.002"})
+            run_model.compile_model(folder)
+            run_model.run_bench(folder, parameters, 2)
+            table = run_model.read_calibration(folder / "calibration.txt", 2)
+            frequency = run_model.SINE_CYCLES / (run_model.LONG_SAMPLES * run_model.PERIOD_NS * 1e-9)
+            for row in table:
+                figures = run_model.seed_figures(folder, row)
+                self.assertNotEqual(row["skew_a_ps"], row["skew_b_ps"])
+                ratio = abs((row["gain_error_a"] - row["gain_error_b"]) / 2
+                            + 1j * math.pi * frequency * (row["skew_a_ps"] - row["skew_b_ps"]) * 1e-12)
+                self.assertGreater(20 * math.log10(ratio), -66, "the drawn mismatch is too small to test")
+                self.assertAlmostEqual(figures["image_tone_dbc"], 20 * math.log10(ratio), delta=1.0)
+
+
 class Runner(unittest.TestCase):
     """The whole runner on the nominal parameter file, once."""
 
@@ -178,7 +202,7 @@ class Runner(unittest.TestCase):
         found = figures(self.result.stdout)
         names = ["half_rate_spur_dbc", "dnl_max_lsb", "missing_codes", "sfdr_nyquist_dbc", "sndr_64_db",
                  "half_rate_spur_seed", "half_rate_spur_misses", "half_rate_spur_trim_a", "half_rate_spur_trim_b",
-                 "dnl_seed", "inl_max_lsb", "sndr_4096_db"]
+                 "dnl_seed", "inl_max_lsb", "sndr_4096_db", "image_tone_dbc", "image_tone_seed"]
         self.assertEqual(list(found), names)
         self.assertTrue(all(math.isfinite(value) for value in found.values()))
 
