@@ -167,7 +167,9 @@ cwa4n31 a4n31 vss 2f
 cwa4p32 a4p32 vss 2f
 cwa4n32 a4n32 vss 2f
 
-.options klu
+* The stage-2 inputs float between their resets, as in the calibration bench. At the default reltol one
+* crossing moved by 0.019 LSB and the gain by 0.9 % against 3e-4 (ss_cold, extracted core), so 3e-4.
+.options klu reltol=3e-4
 .save a4p0 a4n0 a4p1 a4n1 a4p2 a4n2 a4p3 a4n3 a4p4 a4n4 a4p5 a4n5 a4p6 a4n6 a4p7 a4n7 a4p8 a4n8 a4p9 a4n9 a4p10 a4n10 a4p11 a4n11 a4p12 a4n12 a4p13 a4n13 a4p14 a4n14 a4p15 a4n15 a4p16 a4n16 a4p17 a4n17 a4p18 a4n18 a4p19 a4n19 a4p20 a4n20 a4p21 a4n21 a4p22 a4n22 a4p23 a4n23 a4p24 a4n24 a4p25 a4n25 a4p26 a4n26 a4p27 a4n27 a4p28 a4n28 a4p29 a4n29 a4p30 a4n30 a4p31 a4n31 a4p32 a4n32
 .tran 0.5n {tstop}
 .meas tran bench_period param='period'
