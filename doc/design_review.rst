@@ -8,7 +8,8 @@ reading of the plan and the specification, D1 onwards were found while designing
 from a review of the first whole converter, and X1 onwards from the block benches at the crossed
 corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the passives at the
 end opposite to the transistors). G1 onwards come from a review of the whole design on the schematic
-with the drawn core (commit bcfe71c).
+with the drawn core (commit bcfe71c), and H1 onwards from a review of commit f1e4733, with every row met,
+before the thinnest blocks were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -301,3 +302,27 @@ with the drawn core (commit bcfe71c).
        the outputs ramping until the midpoint gates follow; the decay ratio of 0.12 to 0.15 is a
        damping of about 0.55.
      - Preamp bench at every corner (rows preamp_cm_settling, 5 ns, and preamp_cm_damping, 0.3).
+   * - H5
+     - The core bench and the model's comparator-array deck ran at the default reltol of 1e-3, while G3
+       showed up to 0.3 mV of solver error on floating stage-2 inputs there. These decks give the
+       extracted row's zero-crossing error and the comparator sigma of the model.
+     - May degrade margins
+     - Both decks were run once at ss_cold at both tolerances (commit 86df9c9, extracted core, the
+       comparator schematic). Core bench: zero-crossing error 0.0893 LSB at the default and 0.0864 at
+       3e-4, gain 13.813 and 13.942, comparator 16's crossing 0.0615 and 0.0429 LSB, the largest move
+       of one crossing 0.019 LSB against a printed resolution of 0.0001, and 65.5 against 74.6 s of
+       analysis. The core bench now runs at 3e-4. Comparator array: sigma at the pins 3.0735 mV at
+       the default and 3.0760 at 3e-4, mean 1.133 and 1.120 mV, the largest move of one comparator
+       0.166 mV at its source, inside one step of its bisection (60 mV over 8 steps, 0.23 mV), and
+       37.9 against 62.3 s. The array stays at the default. Closed.
+     - Core bench in both configurations and the model bench at every corner.
+   * - H6
+     - `make typical` in a fresh clone stopped at once with "there is no file
+       build/layout/interp_core.gds": the target needed the netlists and the logic but not the drawn
+       core. CI draws the layout before its runs and never runs the README's commands.
+     - Blocks the main job for a new user
+     - `typical` and `crossed` depend on `layout`, and `layout` draws every script in `layout/`.
+       tests/test_make_targets.py copies the tracked files to a clean folder and checks that `make
+       -n` of every target in the README's use section runs the steps that its run needs (xschem,
+       Icarus, Magic). The same test on the old `typical` line finds the layout missing. Closed.
+     - make test.
