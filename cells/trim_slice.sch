@@ -39,6 +39,13 @@ C {lab_pin.sym} 0 1310 0 0 {name=l_Cn3_c1 sig_type=std_logic lab=pn3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1440 0 0 {name=Cn4 model=cap_mim_m3_1 W=1 L=1 MF=16 spiceprefix=X}
 C {lab_pin.sym} 0 1410 0 0 {name=l_Cn4_c0 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 0 1470 0 0 {name=l_Cn4_c1 sig_type=std_logic lab=pn4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Csp model=cap_mim_m3_1 W=1 L=1 MF=67 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 0 {name=l_Csp_c0 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 400 30 0 0 {name=l_Csp_c1 sig_type=std_logic lab=rp}
+T {Cs, 67 units of the same cell, so a stray per unit scales Cs and the bits alike} 540 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 800 0 0 {name=Csn model=cap_mim_m3_1 W=1 L=1 MF=67 spiceprefix=X}
+C {lab_pin.sym} 400 770 0 0 {name=l_Csn_c0 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 400 830 0 0 {name=l_Csn_c1 sig_type=std_logic lab=rn}
 C {ipin.sym} -400 -200 0 0 {name=p_pp0 lab=pp0}
 C {ipin.sym} -400 -230 0 0 {name=p_pp1 lab=pp1}
 C {ipin.sym} -400 -260 0 0 {name=p_pp2 lab=pp2}
@@ -49,5 +56,7 @@ C {ipin.sym} -400 -380 0 0 {name=p_pn1 lab=pn1}
 C {ipin.sym} -400 -410 0 0 {name=p_pn2 lab=pn2}
 C {ipin.sym} -400 -440 0 0 {name=p_pn3 lab=pn3}
 C {ipin.sym} -400 -470 0 0 {name=p_pn4 lab=pn4}
+C {ipin.sym} -400 -500 0 0 {name=p_rp lab=rp}
+C {ipin.sym} -400 -530 0 0 {name=p_rn lab=rn}
 C {opin.sym} -100 -200 0 0 {name=p_gp lab=gp}
 C {opin.sym} -100 -230 0 0 {name=p_gn lab=gn}

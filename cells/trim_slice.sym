@@ -41,6 +41,12 @@ T {pn3} -55 54 0 0 0.2 0.2 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=pn4 dir=in}
 L 4 -80 80 -60 80 {}
 T {pn4} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=rp dir=in}
+L 4 -80 100 -60 100 {}
+T {rp} -55 94 0 0 0.2 0.2 {}
+B 5 77.5 97.5 82.5 102.5 {name=rn dir=in}
+L 4 60 100 80 100 {}
+T {rn} 55 94 0 1 0.2 0.2 {}
 B 5 77.5 -102.5 82.5 -97.5 {name=gp dir=out}
 L 4 60 -100 80 -100 {}
 T {gp} 55 -106 0 1 0.2 0.2 {}
