@@ -1,45 +1,16 @@
 # Bootstrapped sampling switch layout
 
+source layout/lib/shapes.tcl
+
 # Start from an empty cell: load would read an earlier run's drawing and paint over it
 file mkdir build/layout
 cd build/layout
 file delete -force bootstrap_switch.mag bootstrap_switch.gds
 snap internal
-set contacts {}
 
-proc grid {value} {return [expr {round($value * 200)}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Queue contacts and paint them last, since metal painted over a contact would cut it
-proc contact {layer x1 y1 x2 y2} {lappend ::contacts [list $layer $x1 $y1 $x2 $y2]}
-proc flush_contacts {} {
-    foreach item $::contacts {rect {*}$item}
-    set ::contacts {}
-}
-
-proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
-proc hwire {layer x1 x2 y half} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-proc vwire {layer x y1 y2 half} {
+# Upright bars that end at their end points
+proc vbar {layer x y1 y2 half} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.17; square m2 $x $y 0.17
-    contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    square m2 $x $y 0.2; square m3 $x $y 0.2
-    contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    square m3 $x $y 0.2; square m4 $x $y 0.2
-    contact via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # One-finger device from x0 y0, gate contact on top (t) or below (b). Source and drain strips are
@@ -88,7 +59,7 @@ proc tap {diff dcontact x1 x2 y} {
 
 # Riser on metal1 from a device pin to its track, with the via onto the track
 proc riser {x y track} {
-    vwire m1 $x $y $track 0.07
+    vbar m1 $x $y $track 0.07
     via1 $x $track
 }
 
@@ -121,14 +92,14 @@ puts "drew the n row: the sampling device on the axis, three more either side"
 # Tap the substrate under the vss rail and drop both vss sources onto it
 tap psubdiff psc -7.0 7.0 0.9
 rect m1 $left_edge 0.6 7.2 1.2
-vwire m1 $discharge_vss 1.2 $y0 0.115
-vwire m1 $bottom_vss 1.2 [expr {$top_n - 2}] 0.115
+vbar m1 $discharge_vss 1.2 $y0 0.115
+vbar m1 $bottom_vss 1.2 [expr {$top_n - 2}] 0.115
 
 # Run vss on local interconnect and metal1 over the sampling gate, between the a and b strips, to keep
 # the input off the held node. The metal1 line alone left 0.26 fF from a to b and the pair 0.08 fF
 # (extracted), against 0.51 fF with neither.
-vwire m1 $sample_gate 1.2 [expr {$y0 + 4}] 0.115
-vwire li $sample_gate [expr {$y0 - 0.1}] [expr {$y0 + 3.9}] 0.085
+vbar m1 $sample_gate 1.2 [expr {$y0 + 4}] 0.115
+vbar li $sample_gate [expr {$y0 - 0.1}] [expr {$y0 + 3.9}] 0.085
 contact mcon [expr {$sample_gate - 0.085}] $y0 [expr {$sample_gate + 0.085}] [expr {$y0 + 3.8}]
 
 # Join the stack of the gate pulldown
@@ -140,7 +111,7 @@ rect m1 -0.995 2.3 [expr {$sample_a + 0.115}] 2.6
 rect m1 [expr {$sample_b - 0.115}] 2.3 0.995 2.6
 foreach x {-0.995 0.995} {
     via1 $x 2.45
-    vwire m2 $x 0.0 2.45 0.17
+    vbar m2 $x 0.0 2.45 0.17
 }
 
 # Raise the n row pins to their tracks
@@ -170,7 +141,7 @@ puts "drew the p row: release, connect and charge devices"
 # Tie each well to its net through a tap of its own
 rect nwell -4.18 12.42 -2.43 14.68
 tap nsubdiff nsc -4.0 -2.61 14.2
-vwire m1 $release_vdd [expr {$yp + 1}] 14.2 0.115
+vbar m1 $release_vdd [expr {$yp + 1}] 14.2 0.115
 rect nwell -0.68 12.42 4.58 20.78
 rect nsubdiff 3.9 $yp 4.4 [expr {$yp + 8}]
 rect li 3.985 [expr {$yp + 0.12}] 4.315 [expr {$yp + 7.88}]
@@ -181,7 +152,7 @@ hwire m1 $charge_top 4.15 [expr {$yp + 7.5}] 0.15
 
 # Drop the p row pins to their tracks. mrelease's source meets the pulldown gate's via on the vdd
 # track through metal1, as a via of its own would sit 0.29 away.
-vwire m1 $release_vdd $yp [at vdd] 0.07
+vbar m1 $release_vdd $yp [at vdd] 0.07
 hwire m1 $pulldown_gate $release_vdd [at vdd] 0.17
 riser $release_gate $release_pad [at en]
 riser $release_drive $yp [at drive]

@@ -3,7 +3,6 @@
 # Usage, from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/interp_core.tcl
 # Writes build/layout/preamp.mag, interp_core.mag and interp_core.gds.
-# Every length is in um; Magic's internal grid is 5 nm.
 
 # Take the load resistor's length from the preamp's netlist (make netlist), so the drawing follows it
 set file [open build/netlist/preamp.spice]
@@ -14,48 +13,13 @@ if {![regexp {XRLOADP [^\n]* W=0\.5 L=([0-9.]+)} $preamp_netlist -> load_length]
 }
 puts "load resistors W 0.5 L $load_length"
 
+source layout/lib/shapes.tcl
+
 # Start from empty cells: load would read an earlier run's drawing and paint over it
 file mkdir build/layout
 cd build/layout
 file delete -force preamp.mag interp_core.mag interp_core.gds
 snap internal
-set contacts {}
-
-proc grid {value} {return [expr {round($value * 200)}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Paint contacts last: metal painted over a contact would cut it
-proc contact {layer x1 y1 x2 y2} {lappend ::contacts [list $layer $x1 $y1 $x2 $y2]}
-proc flush_contacts {} {
-    foreach item $::contacts {rect {*}$item}
-    set ::contacts {}
-}
-
-proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
-# Wires with square ends that reach past both end points by half their width
-proc hwire {layer x1 x2 y half} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-proc vwire {layer x y1 y2 half} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.17; square m2 $x $y 0.17
-    contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    square m2 $x $y 0.2; square m3 $x $y 0.2
-    contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    square m3 $x $y 0.2; square m4 $x $y 0.2
-    contact via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 # Fingers on one diffusion, left to right; sides gives each gate's contact, t or b.
 # Returns the x of each source/drain strip, then of each gate.

@@ -1,42 +1,12 @@
 # Trim plate switches layout
 
+source layout/lib/shapes.tcl
+
 # Start from an empty cell
 file mkdir build/layout
 cd build/layout
 file delete -force trim_plates.mag trim_plates.gds
 snap internal
-set contacts {}
-
-proc grid {value} {return [expr {round($value * 200)}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-# Queue contacts: metal painted over a contact would cut it
-proc contact {layer x1 y1 x2 y2} {lappend ::contacts [list $layer $x1 $y1 $x2 $y2]}
-proc flush_contacts {} {
-    foreach item $::contacts {rect {*}$item}
-    set ::contacts {}
-}
-
-proc square {layer x y half} {rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]}
-proc hwire {layer x1 x2 y half} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-proc vwire {layer x y1 y2 half} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.17; square m2 $x $y 0.17
-    contact via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    square m2 $x $y 0.2; square m3 $x $y 0.2
-    contact via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
 
 # Tap strip under a rail
 proc tap {diff dcontact x1 x2 y} {
