@@ -210,13 +210,16 @@ datasheet:
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# Both sign-off configurations, with a note of the commit that the datasheet names
+# Every sign-off configuration (the drawn blocks and the macro), with a note of the commit that the datasheet
+# names
 STAMP = $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
 
 signoff: netlist rtl layout
 	@mkdir -p build/signoff
 	@echo "make signoff at commit $(STAMP), started $$(date -u '+%F %H:%M UTC')" > build/signoff/run.txt
-	@status=0; signoff run signoff/interp_core.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

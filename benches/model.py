@@ -234,7 +234,8 @@ def main():
     params = run / "model_params.txt"
     blocks.write_params(params, values, [
         f"Transistor part of the model at {env['SIGNOFF_CORNER']}, written by benches/model.py from its block decks",
-        "zc_error_* and core_gain: interp_core extracted from its layout; every other figure: schematics",
+        "the drawn blocks (interp_core, trim_slice, trim_plates, comparator, bootstrap_switch) as the run "
+        "simulated them, extracted where the configuration gives a layout; every other block schematic",
         f"comparator offset: {count} comparators, mismatch on, the header's fixed seed",
         f"channel gain and skew: {fronts} channel fronts, mismatch on, the header's fixed seed",
         "comparator_noise_uv and sampling_noise_uv are estimates (.noise and kT/C)",

@@ -372,3 +372,61 @@ within 0.011 and 0.042 LSB on its two channels, at 583 s a seed instead of 338 s
 offset at ss_hot reads 0.049 LSB sigma at 3e-4 and 0.046 at 1e-4, against 0.066 at the default, so
 the row that had been missed is met. All 20 seeds of `make corners` at commit 0cabb15 then
 pass the check, the largest distance 0.042 LSB (doc/corners_cal.md).
+
+Drawn trim slice: the step over its limit
+-----------------------------------------
+
+The first drawing of the trim slice held only the 31 trim units of each side. On its extracted netlist
+the largest step read 0.2505, 0.2475, 0.2476, 0.2543 and 0.2544 LSB at tt, ss_cold, ss_hot, ff_cold and
+ff_hot, against 0.25, while the schematic gave 0.2388 to 0.2399.
+
+Cause: the step is a trim unit against Cs. Magic places the MIM top plate below metal3, so the smallest
+legal metal4 contact on a unit (0.32 um, 0.22 um inside the bottom plate) extracts about 0.09 fF onto the
+top plate by itself, 0.103 fF a unit in that drawing, while the 67 units of Cs were schematic devices in
+the fine unit with no such stray. Earlier drafts of the same cell had 0.24 fF a unit (a metal4 strap
+over the row and bit tracks 1.4 um away) and 0.115 fF more on bit 4 from a dummy sheet beside its end
+units.
+
+Fix: Cs moved into the trim slice, so that Cs and all five bits are units of one unit cell with the
+same stray (0.1624 to 0.1678 fF a unit extracted). The extracted step is 0.2388 to 0.2392 LSB and the
+range 3.689 to 3.694 LSB at the five corners. On the way, one metal3 sheet over the tracks tied to Cs's
+bottom plate took 5.3 fF from the top plates onto Cs alone (3 % of Cs); it became one patch a slot, tied
+to that slot's own net.
+
+Drawn trim slice: sampling skew from Cs's bottom plates
+-------------------------------------------------------
+
+With that drawing (Cs and the bits of each side in one row of 98 units, 250 um long) simulated in the
+macro, the coarse against fine sampling instant read 0.166 ns at tt and 0.137 ns at ss_cold, against
+the 0.1 ns of the row sampling_skew and 0.016 and 0.075 ns before. With only the trim array drawn it read
+0.195 ns at tt, with only the drawn sampling switch 0.016 ns.
+
+Cause: each fine unit's sampling switch drove 157 fF of extracted wiring on Cs's bottom plate beside
+the 177 fF of Cs. Of that, 88 fF coupled to the trim bits' plate lines, from metal3 patches over the bit
+tracks that were tied to the net of the unit above them, and 43 fF went to the substrate along the
+250 um row. The top plates carried 37 fF to the substrate, which cut the core's gain to the
+comparators from 14.3 to 13.0 at tt.
+
+Fix: each side is a compact array of 14 columns by 8 rows of the one unit cell, the Cs columns joined by
+metal3 bridges along their plates and taken to a bus below the array, substrate shields between the Cs
+and bit columns, and nothing over the bit tracks. The bottom plate now carries 30 fF (1.4 fF of it to
+the bit lines), the top plate 24 fF, the skew reads 0.012 and 0.005 ns, the core's gain is back at 14.3,
+and the slice is 2,994 um2 instead of 5,720. Along the way, half of bit 4's units took 0.0055 fF a unit
+more than the other half from a track beside the next column's strap, which moved the step at code 16 to
+0.2424 LSB; that track now turns away from the strap.
+
+Drawn bootstrapped switch: gate past the supply and input coupling
+------------------------------------------------------------------
+
+On the first extracted switch the boosted gate rose 0.108 V past the supply from a terminal at turn-on
+at tt, against the allowance of 0.1 V, and 0.51 fF coupled the input a onto the held node b.
+
+Cause: the enb track beside the gate track pulled the gate 50 mV below vss as enb fell, and en beside
+the drive track lifted the boost capacitor's bottom plate through the start device. The a and b strips
+of the sampling device face each other across its gate.
+
+Fix: the tracks were reordered so that en and enb sit behind vdd, and a vss line on local interconnect
+and metal1 runs over the sampling gate between a and b. The gate now reaches 0.074 to 0.093 V past the
+supply while off and the coupling is 0.08 fF, for a hold feed-through of 0.148 to 0.170 LSB at full
+scale (limit 0.5). A bench that held the top plate at vcm in hold had read a third less feed-through,
+so it releases the stage-1 reset 0.2 ns before the switch opens, as the clock generator does.

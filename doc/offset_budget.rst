@@ -148,3 +148,11 @@ With reltol 3e-4 the five seeds at ss_hot read 0.148, 0.055, 0.023, 0.102 and 0.
 deck of commit cf352ac, and on that deck with reltol 1e-4). The offset bench and the calibration bench
 now run at 3e-4, and the row ``comparator_offset`` is met at ss_hot. The other corners were not rerun
 at the tighter tolerance.
+
+A lower comparator offset was tried once more before the comparator was drawn, on the model's array of
+64 comparators at ss_hot with mismatch on at its fixed seed (schematic, default tolerance, outside CI).
+Referred to the comparator's source, the 10 um pair trips with 4.89 mV sigma, a 16 um pair with 3.89 mV
+(20 % lower, the coupling to the pins 0.656 against 0.706), and a 10 um pair of 0.8 um length with 4.90
+mV. But the 16 um pair's 1 mV decision takes 952 ps at ss_hot on the schematic against 922 ps, and the
+first drawing of the comparator added 190 to 230 ps of wiring at ss, so a larger pair leaves no room
+under the bench's 1 ns. The comparator keeps its 10 um pair.
