@@ -430,3 +430,29 @@ and metal1 runs over the sampling gate between a and b. The gate now reaches 0.0
 supply while off and the coupling is 0.08 fF, for a hold feed-through of 0.148 to 0.170 LSB at full
 scale (limit 0.5). A bench that held the top plate at vcm in hold had read a third less feed-through,
 so it releases the stage-1 reset 0.2 ns before the switch opens, as the clock generator does.
+
+Drawn comparator: too slow at ss, then an offset from its wiring
+----------------------------------------------------------------
+
+The first drawing of the comparator (630 um2, its pairs interdigitated and its wiring mirrored) decided
+the 1 mV inputs in 1,147 and 1,112 ps at ss_cold and ss_hot on its extracted netlist, past the 1.0 ns at
+which the comparator bench reads them, so two decisions a corner were wrong. The schematic took 918 and
+922 ps. A compact redraw (315 um2, 63 fF of wiring against 88 fF) was faster but read 5.5 to 7.7 mV of
+offset at every corner.
+
+Cause: the latch nodes carried about 7 fF of wiring each and the drain risers ran 19 um in the first
+drawing. In the compact one the drive row and the drain risers sat beside the inp bar alone, the tail's
+clock gates reached the inn bar, and in the ABBA latch rows latch_p owned both end strips of each row,
+0.9 um2 more junction than latch_n. With every extracted capacitance averaged with its mirror the
+offset fell to -0.01 mV, but even with every wiring capacitance deleted the latch decided in 936 ps at
+ss_cold, so no drawing of those sizes could meet 1.0 ns.
+
+Fix: the input bars have identical neighbourhoods (vss shields on metal1 and local interconnect outside
+both, the rows above the pair lifted 0.6 um, the tail reaching the pair along the axis), the latch rows
+are A A B B B B A A with half-width fingers so that each drain owns two inner strips, the cross-coupling
+runs on local interconnect in a shorter gap, and the latch PMOS pair is 0.35 um long instead of 0.5.
+The drawn cell (325 um2, 60 fF of wiring) decides in 644, 904, 906, 502 and 554 ps at tt, ss_cold,
+ss_hot, ff_cold and ff_hot with a bench offset of -0.05 to +0.21 mV. The shorter latch moved the model
+array's offset sigma at ss_hot from 3.45 to 3.48 mV at the pins (schematic). Moving the two drain tracks
+0.02 um below the pair's centre took out the +0.05 to +0.1 mV that the faster latch had added.
+
