@@ -20,10 +20,10 @@ xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 
 xunit2 inp inn rp2 rn2 samp sampb pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 g2p g2n rst1 vcm vdd vss fine_unit
 xs1 g2n g2p rst1 vcm vbn s1p s1n vdd vss preamp
 * the other units' trim slices on the plate lines
-xtrim0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
-xtrim1 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
-xtrim3 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
-xtrim4 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
+xtrim0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
+xtrim1 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
+xtrim3 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
+xtrim4 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
 * stage 2: preamp 4 direct, preamps 3 and 5 as interpolating neighbours
 xc2dp1 a2p s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1
 xc2dp2 a2p s1p sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=1 m=1

@@ -63,10 +63,10 @@ xplates k0 k1 k2 k3 k4 ref refb tap18 tap19 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 
 xamp gn gp rst1 vcm vbn s1p s1n vdd vss preamp
 
 * the other four units' slices on the plate lines, the stage-2 capacitors on the preamp
-xslice0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
-xslice1 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
-xslice2 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
-xslice3 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet trim_slice
+xslice0 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
+xslice1 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
+xslice2 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
+xslice3 pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 quiet quiet quiet quiet vss trim_slice
 xlp s1p vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=4 m=4
 xln s1n vss sky130_fd_pr__cap_mim_m3_1 W=3.4 L=3.4 MF=4 m=4
 cwrp rp vss 30f

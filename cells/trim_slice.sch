@@ -60,3 +60,5 @@ C {ipin.sym} -400 -500 0 0 {name=p_rp lab=rp}
 C {ipin.sym} -400 -530 0 0 {name=p_rn lab=rn}
 C {opin.sym} -100 -200 0 0 {name=p_gp lab=gp}
 C {opin.sym} -100 -230 0 0 {name=p_gn lab=gn}
+C {iopin.sym} -100 -260 0 0 {name=p_vss lab=vss}
+T {vss ties the dummy ring, the shields and the substrate under the array} -60 -266 0 0 0.25 0.25 {}

@@ -53,5 +53,8 @@ T {gp} 55 -106 0 1 0.2 0.2 {}
 B 5 77.5 -82.5 82.5 -77.5 {name=gn dir=out}
 L 4 60 -80 80 -80 {}
 T {gn} 55 -86 0 1 0.2 0.2 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=vss dir=inout}
+L 4 60 -60 80 -60 {}
+T {vss} 55 -66 0 1 0.2 0.2 {}
 T {@symname} -55 124 0 0 0.25 0.25 {}
 T {@name} -55 -140 0 0 0.25 0.25 {}

@@ -456,3 +456,36 @@ ss_hot, ff_cold and ff_hot with a bench offset of -0.05 to +0.21 mV. The shorter
 array's offset sigma at ss_hot from 3.45 to 3.48 mV at the pins (schematic). Moving the two drain tracks
 0.02 um below the pair's centre took out the +0.05 to +0.1 mV that the faster latch had added.
 
+
+Trim slice with no ground port: its substrate floated
+-----------------------------------------------------
+
+The trim slice had no vss port, so its extraction tied every dummy, shield and substrate capacitance to a
+node of its own (untied_substrate, 139 elements), which signoff joins to the simulator's ground through
+1 mohm. The 17 fF from each bottom plate and the 8.6 fF from each top plate to the substrate therefore did
+not sit on the macro's vss net.
+
+Fix: trim_slice has a vss port, last in its port order, and every substrate tap of the drawing carries
+its label, so the extraction puts the substrate on vss. The level above must join vss by metal at one
+tap at least. The skew reads 0.012 and 0.001 ns at tt and ss_cold and the trim rows hold.
+
+Drawn comparator in the macro: a slower converter and a stalled core bench
+--------------------------------------------------------------------------
+
+With the drawn comparator extracted as Magic writes it, a converter run of 8.5 periods at tt took 278 s
+of analysis against 172 s with the comparator's schematic, and the core bench stopped at its first time
+step at every corner ("timestep too small", at tt, ss_cold and ss_hot).
+
+Cause: Magic extracts every finger as a device of its own, 54 transistors against the schematic's 26
+instances, and 115 wiring capacitors, in each of the 81 comparators of the converter. The core bench
+holds all 33 comparators in reset with their SR latches undriven, and the finger-split latches did not
+converge there. Tying the two floating poly dummies to vss, another solver method or the default
+tolerance did not mend it.
+
+Fix: the macro simulates the drawn cells from a reduced extraction (scripts/reduce_extracted.py, run by
+make reduced after each cell's `signoff extract`): parallel fingers merge into one device with nf, MIM
+units into one with m, parallel capacitors into one, and in the comparator couplings under 0.1 fF go to
+vss. Merging alone left the run at 202 s (+17 %), and with the couplings to vss it took 190 s (+10 %).
+The comparator bench on the reduced comparator reads the same offsets within 0.06 mV and the same
+decision times within 20 ps as on Magic's extraction, and the core bench runs again (zero-crossing error
+0.117 LSB at ss_cold). Each cell's own configuration still signs off Magic's whole extraction.

@@ -90,7 +90,8 @@ proc unit {x y {contact_x {}}} {
     contact mimcc [expr {$contact_x - 0.16}] [expr {$y - 0.16}] [expr {$contact_x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Substrate tap under a via stack from metal3
+# Substrate tap under a via stack from metal3, its metal1 labelled vss. The taps meet only through
+# the substrate, so every one carries the port and the level above may join vss at any of them.
 proc substrate_tap {x y} {
     via2 $x $y
     via1 $x $y
@@ -98,6 +99,8 @@ proc substrate_tap {x y} {
     rect li [expr {$x - 0.13}] [expr {$y - 0.165}] [expr {$x + 0.13}] [expr {$y + 0.165}]
     contact psc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     contact mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    box [grid $x] [grid $y] [grid $x] [grid $y]
+    label vss c m1
 }
 
 # Dummy unit with both plates on the substrate, its tab pointing away from the array along dx dy

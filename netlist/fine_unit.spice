@@ -6,7 +6,7 @@ xsp inp samp sampb rp vdd vss bootstrap_switch
 xsn inn samp sampb rn vdd vss bootstrap_switch
 
 * sampling and trim capacitors, units of one cell on the preamp's top plates
-xtrim pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 rp rn gp gn trim_slice
+xtrim pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 rp rn gp gn vss trim_slice
 
 * Stage-1 reset of the top plates, beside the preamp's own W=1 switch, which alone left 5 mV of the
 * track step on 270 fF at ss_hot (0.5 LSB of conversion history). W=3 native: the node settles

@@ -14,24 +14,26 @@ STEPS = {
     "netlist": re.compile(r"^\s*xschem -n ", re.MULTILINE),
     "rtl": re.compile(r"^\s*iverilog ", re.MULTILINE),
     "layout": re.compile(r"magic -dnull -noconsole .*layout/(\$name|\w+)\.tcl"),
+    "reduced": re.compile(r"scripts/reduce_extracted\.py"),
 }
 
 # Steps that a run of each target needs. Every bench of the macro simulates the drawn blocks extracted, so
-# a target that simulates needs the layout; the calibration bench co-simulates the logic.
+# a target that simulates the macro needs the layout and the reduced extractions; the calibration bench
+# co-simulates the logic.
 NEEDS = {
-    "typical": {"netlist", "layout"},
+    "typical": {"netlist", "layout", "reduced"},
     "test": set(),
     "core": {"netlist", "layout"},
-    "corners": {"netlist", "rtl", "layout"},
-    "crossed": {"netlist", "layout"},
-    "cal": {"netlist", "rtl", "layout"},
-    "model": {"netlist", "layout"},
-    "yield": {"netlist", "layout"},
+    "corners": {"netlist", "rtl", "layout", "reduced"},
+    "crossed": {"netlist", "layout", "reduced"},
+    "cal": {"netlist", "rtl", "layout", "reduced"},
+    "model": {"netlist", "layout", "reduced"},
+    "yield": {"netlist", "layout", "reduced"},
     "calbench": set(),
     "flow": set(),
-    "signoff": {"netlist", "rtl", "layout"},
+    "signoff": {"netlist", "rtl", "layout", "reduced"},
     "datasheet": set(),
-    "supply-ramp": {"netlist", "rtl", "layout"},
+    "supply-ramp": {"netlist", "rtl", "layout", "reduced"},
     "trim-history": {"rtl"},
 }
 
@@ -95,9 +97,9 @@ class CleanTree(unittest.TestCase):
         # the typical target as it stood before it depended on the drawn blocks
         makefile = self.tree / "Makefile"
         text = makefile.read_text()
-        self.assertIn("\ntypical: netlist rtl layout\n", text)
+        self.assertIn("\ntypical: netlist rtl reduced\n", text)
         patched = self.tree / "Makefile.nolayout"
-        patched.write_text(text.replace("\ntypical: netlist rtl layout\n", "\ntypical: netlist rtl\n"))
+        patched.write_text(text.replace("\ntypical: netlist rtl reduced\n", "\ntypical: netlist rtl\n"))
         result = subprocess.run(["make", "-n", "-f", patched.name, "typical"], cwd=self.tree, capture_output=True,
                                 text=True, check=True)
         self.assertEqual(steps_run(result.stdout), {"netlist", "rtl"})
