@@ -49,7 +49,7 @@ proc device {fet diff dcontact x0 y0 w l side} {
 }
 
 # Tap strip along x, with its own metal1 over it
-proc tap {diff dcontact x1 x2 y} {
+proc covered_tap {diff dcontact x1 x2 y} {
     rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
     rect m1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
@@ -90,7 +90,7 @@ lassign [device nfet ndiff ndc 5.275 [expr {$top_n - 2}] 2 0.15 t] bottom_drain 
 puts "drew the n row: the sampling device on the axis, three more either side"
 
 # Tap the substrate under the vss rail and drop both vss sources onto it
-tap psubdiff psc -7.0 7.0 0.9
+covered_tap psubdiff psc -7.0 7.0 0.9
 rect m1 $left_edge 0.6 7.2 1.2
 vbar m1 $discharge_vss 1.2 $y0 0.115
 vbar m1 $bottom_vss 1.2 [expr {$top_n - 2}] 0.115
@@ -140,7 +140,7 @@ puts "drew the p row: release, connect and charge devices"
 
 # Tie each well to its net through a tap of its own
 rect nwell -4.18 12.42 -2.43 14.68
-tap nsubdiff nsc -4.0 -2.61 14.2
+covered_tap nsubdiff nsc -4.0 -2.61 14.2
 vbar m1 $release_vdd [expr {$yp + 1}] 14.2 0.115
 rect nwell -0.68 12.42 4.58 20.78
 rect nsubdiff 3.9 $yp 4.4 [expr {$yp + 8}]

@@ -78,14 +78,6 @@ proc strip_tap {x y} {
     contact mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Tap strip under a rail
-proc tap {diff dcontact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
-    contact $dcontact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    contact mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-}
-
 # MIM capacitor of side a centred on x y; the caller draws its metal3 bottom plate
 proc mim {x y a} {
     set half [expr {$a / 2.0}]

@@ -62,14 +62,6 @@ proc fingers {fet diff dcontact x0 y0 w l sides} {
     return [list $strips $gates]
 }
 
-# Tap strip under a rail
-proc tap {diff dcontact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-    rect li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
-    contact $dcontact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    contact mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-}
-
 # High-resistance poly bar upright, W 0.5, its heads 2.16 long, from y0 up; Magic reports the drawn
 # body plus 0.16 as L
 proc resistor {xc y0 length} {

@@ -9,7 +9,7 @@ file delete -force trim_plates.mag trim_plates.gds
 snap internal
 
 # Tap strip under a rail
-proc tap {diff dcontact x1 x2 y} {
+proc metal_tap {diff dcontact x1 x2 y} {
     rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
     rect li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
     rect m1 [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
@@ -108,9 +108,9 @@ proc draw_bit {bit} {
     # Tap the substrate under the n row and the well over the p row, each up a riser to its track
     set sub_y [expr {$base + $n_y - 0.8}]
     set well_y [expr {$base + $p_y + 1.6}]
-    tap psubdiff psc [expr {$x0 - 1.3}] $right $sub_y
+    metal_tap psubdiff psc [expr {$x0 - 1.3}] $right $sub_y
     rect nwell [expr {$x0 + 1.1}] [expr {$base + $p_y - 0.9}] [expr {$right + 1.9}] [expr {$well_y + 0.5}]
-    tap nsubdiff nsc [expr {$x0 + 1.4}] [expr {$right + 1.6}] $well_y
+    metal_tap nsubdiff nsc [expr {$x0 + 1.4}] [expr {$right + 1.6}] $well_y
     vwire m1 [expr {$x0 - 0.9}] $sub_y [track_y $base vss] 0.115
     via1 [expr {$x0 - 0.9}] [track_y $base vss]
     vwire m1 [expr {$x0 + 1.25}] $well_y [track_y $base vdd] 0.115

@@ -38,3 +38,11 @@ proc via3 {x y} {
     square m3 $x $y 0.2; square m4 $x $y 0.2
     contact via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
+
+# Tap strip under a rail
+proc tap {diff dcontact x1 x2 y} {
+    rect $diff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect li [expr {$x1 + 0.12}] [expr {$y - 0.165}] [expr {$x2 - 0.12}] [expr {$y + 0.165}]
+    contact $dcontact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    contact mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
