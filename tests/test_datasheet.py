@@ -35,6 +35,20 @@ class Values(unittest.TestCase):
             datasheet.read_values(CASES / "array_log.txt")
 
 
+class YieldSummary(unittest.TestCase):
+
+    def test_reads_commit_and_rows(self):
+        commit, started, rows = datasheet.read_yield(CASES / "spur_yield_summary.md")
+        self.assertEqual((commit, started), ("abc1234", "2026-01-01 10:00 UTC"))
+        self.assertEqual(len(rows), 3)
+        self.assertTrue(rows[2].startswith("| tt | 1000 | 1 |"))
+
+    def test_other_file_fails(self):
+        for name in ("corners_summary.md", "no_such_summary.md"):
+            with self.assertRaises(ValueError, msg=name):
+                datasheet.read_yield(CASES / name)
+
+
 class Places(unittest.TestCase):
 
     def test_corner_of_each_form(self):
