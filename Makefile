@@ -186,10 +186,9 @@ layout: netlist
 	done
 
 # The macro simulates these drawn cells from their extraction with parallel fingers, MIM units and
-# capacitors merged, each cell's own configuration signing off the extraction as Magic writes it. The
-# comparator's couplings under 0.1 fF go to vss: its 81 copies made the converter run 65 % slower as
-# extracted and 17 % with only the merging. Entries are configuration:cell:fF.
-REDUCED := comparator:comparator:0.1 trim_array:trim_slice:0 trim_array:trim_plates:0 bootstrap_switch:bootstrap_switch:0
+# capacitors merged, each cell's own configuration signing off the extraction as Magic writes it.
+# Couplings under the given fF go to vss. Entries are configuration:cell:fF.
+REDUCED := trim_array:trim_slice:0 trim_array:trim_plates:0 bootstrap_switch:bootstrap_switch:0
 
 reduced: layout
 	@mkdir -p build/reduced
