@@ -489,3 +489,19 @@ vss. Merging alone left the run at 202 s (+17 %), and with the couplings to vss 
 The comparator bench on the reduced comparator reads the same offsets within 0.06 mV and the same
 decision times within 20 ps as on Magic's extraction, and the core bench runs again (zero-crossing error
 0.117 LSB at ss_cold). Each cell's own configuration still signs off Magic's whole extraction.
+
+Drawn comparator in the macro: a larger offset and a half-rate spur over its limit
+----------------------------------------------------------------------------------
+
+With the drawn comparator in the macro (reduced extraction), the model bench at every corner read a
+half-rate spur above -55 dBc on one of its 20 seeds at every corner, worst -54.58 dBc at ss_cold (seed
+16), where the schematic comparator had left 0.3 dB of margin.
+
+Cause: the model's array of 64 comparators at ss_hot (mismatch on, fixed seed) reads 4.94 mV sigma at
+the pins on Magic's extraction of the drawn comparator and 4.70 mV on the reduced one, against 3.48 mV
+on its schematic (3.90 against 2.88 mV at tt). The extracted wiring, 5 to 8 fF on each of the drain and
+latch nodes, slows the first stage, so the latch's own mismatch counts more at the input. The midscale
+offset bench through comparator 16 read 0.0557 LSB sigma at ss_hot (5 seeds, budget 0.058).
+
+Fix: none yet. The macro keeps the comparator's schematic, the drawn comparator stays signed off in its
+own configuration, and the item is on the open-items list with these figures.
