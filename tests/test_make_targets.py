@@ -24,6 +24,8 @@ NEEDS = {
     "typical": {"netlist", "layout", "reduced"},
     "test": set(),
     "core": {"netlist", "layout"},
+    "layout": {"netlist", "layout"},
+    "reduced": {"netlist", "layout", "reduced"},
     "corners": {"netlist", "rtl", "layout", "reduced"},
     "crossed": {"netlist", "layout", "reduced"},
     "cal": {"netlist", "rtl", "layout", "reduced"},

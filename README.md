@@ -8,11 +8,21 @@ while the input is sampled, and the fine thresholds between reference taps come 
 interpolation (5 to 9 to 17 to 33). At power-up a calibration trims the two fine channels to the same
 midscale transition, so that no spur sits at half the sample rate.
 
-One fine channel's preamps and interpolation array (the block `interp_core`) are drawn in Magic by
-`layout/interp_core.tcl`. Every simulation of the macro uses that block as extracted from its layout, and
-the other blocks from their schematics with estimated wire loads.
+Four blocks are drawn in Magic, each by a short script in `layout/` and each signed off in its own
+configuration (DRC, LVS, extraction and its row on the extracted netlist): one fine channel's preamps and
+interpolation array (`interp_core`), the trim array (`trim_slice`, which holds Cs and the five trim bits
+of a fine unit, and `trim_plates`), the comparator, and the bootstrapped sampling switch. Every
+simulation of the macro uses the interpolation core, the trim array and the sampling switch as
+extracted from their layouts (the last three from an extraction with parallel devices merged, `make
+reduced`), and the other blocks, the comparator among them, from their schematics with estimated wire
+loads. The drawn comparator raises its own offset sigma by about 40 %, which the half-rate spur cannot
+take, so the macro keeps its schematic (open-items list).
 
 ![Drawn interpolation core](doc/interp_core_layout.png)
+
+| Trim slice | Trim plate switches | Comparator | Sampling switch |
+|---|---|---|---|
+| ![Trim slice](doc/trim_slice_layout.png) | ![Trim plates](doc/trim_plates_layout.png) | ![Comparator](doc/comparator_layout.png) | ![Sampling switch](doc/bootstrap_switch_layout.png) |
 
 ```
             +---------------- coarse flash (15 units) ---------------+   coarse[14:0]
@@ -315,8 +325,9 @@ the run folders of calflow and calbench).
 The project needs these tools on the path: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog 13,
 OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and matplotlib,
 tclsh, and the sign-off command `signoff`, with the SKY130 kit under `$PDK_ROOT`. `signoff run
-signoff/needle_interp.toml` judges every row of the specification, and `signoff run signoff/interp_core.toml`
-the drawn core (DRC, LVS, extraction and its bench on the extracted netlist). Only the last line
+signoff/needle_interp.toml` judges every row of the specification, and `signoff run` on
+`signoff/interp_core.toml`, `trim_array.toml`, `comparator.toml` and `bootstrap_switch.toml` each drawn
+block (DRC, LVS, extraction and its bench on the extracted netlist). Only the last line
 `SIGNOFF PASS` of a run means signed off. Rows and parts that are not met or not built yet are listed in
 `signoff/pending` with their reason and figures.
 
@@ -334,6 +345,17 @@ Draw the interpolation core, check it with DRC and LVS, rerun its bench on the e
 print the zero-crossing error and the gain at ss_cold and ss_hot:
 
     make core
+
+`make layout` draws every block in `layout/`, and `make reduced` extracts the trim array and the sampling
+switch through their configurations and merges their parallel devices into `build/reduced/`, which the
+macro's configuration simulates. Each simulating target builds both first.
+
+Run the model on 1,000 fixed seeds at every corner, with the parameters that the model bench measures
+there, and write the share of seeds above -55 dBc with its 95 % interval, the worst spur with its seed
+and trim codes, the worst DNL and the worst image tone to `doc/spur_yield.md` (about 150 CPU minutes on
+five cores; `YIELD_SEEDS`, `YIELD_CORNERS` and `YIELD_JOBS` select a part):
+
+    make yield
 
 `make corners` runs the converter at every corner and the calibration on twenty fixed mismatch seeds,
 and writes every table and the end of every log to `build/signoff/corners.md`, failures too. A whole
@@ -358,8 +380,9 @@ two cores):
 
     make flow
 
-Run both sign-off configurations, then write the datasheet `doc/datasheet.md` and its plots from those
-runs and from the recorded `make corners` summary in `doc/corners.md`:
+Run every sign-off configuration (the macro and the four drawn blocks), then write the datasheet
+`doc/datasheet.md` and its plots from those runs, the recorded `make corners` summary in `doc/corners.md`
+and the `make yield` summary in `doc/spur_yield.md`:
 
     make signoff
     make datasheet
@@ -377,8 +400,8 @@ runs and from the recorded `make corners` summary in `doc/corners.md`:
 | `rtl/` | calibration logic |
 | `flow/` | OpenROAD flow configuration, constraints and slack measurement of the calibration logic |
 | `model/` | real-number SystemVerilog model, one block a file, its testbench and runner |
-| `layout/` | Magic script of the drawn interpolation core |
-| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield, datasheet, layout pictures, supply-ramp and trim-history decks |
-| `signoff/` | sign-off configurations (macro, drawn core, crossed corners), locked limits and open items |
-| `doc/` | datasheet, design review, offset budget, crossed corners, make corners summary, supply-ramp calibration and design failure notes |
+| `layout/` | Magic scripts of the drawn blocks, and the drawing shapes that they share in `layout/lib/` |
+| `scripts/` | netlist generator for the regular levels, CPU report, crossed-corner table, offset yield, spur yield, reduced extraction, datasheet, layout pictures, supply-ramp and trim-history decks |
+| `signoff/` | sign-off configurations (macro, the four drawn blocks, crossed corners), locked limits and open items |
+| `doc/` | datasheet, design review, offset budget, crossed corners, make corners and make yield summaries, supply-ramp calibration, layout pictures and design failure notes |
 | `tests/` | tests of the measurement code and the model, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
