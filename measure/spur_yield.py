@@ -51,9 +51,11 @@ def summarize(rows, limit=SPUR_LIMIT_DBC):
     rows = list(rows)
     if not rows:
         raise ValueError("no seeds")
+    # a tone whose bin is exactly empty reads -inf, which is no tone; anything else must be a number
     for row in rows:
         for name in ("half_rate_spur_dbc", "dnl_max_lsb", "image_tone_dbc"):
-            if not math.isfinite(float(row[name])):
+            value = float(row[name])
+            if math.isnan(value) or value == math.inf or (name == "dnl_max_lsb" and not math.isfinite(value)):
                 raise ValueError(f"seed {row['seed']}: {name} is not a number")
     seeds = [row["seed"] for row in rows]
     if len(set(seeds)) != len(seeds):

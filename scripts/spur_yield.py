@@ -24,8 +24,34 @@ def progress(text):
     print(f"spur_yield: {text}", file=sys.stderr, flush=True)
 
 
-def run_chunk(corner, parameters, folder, first, count):
+def read_chunk(folder, first, count):
+    """The per-seed table that an earlier run of the chunk wrote, or None where there is none."""
+    path = folder / "seeds.txt"
+    if not path.is_file():
+        return None
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != run_model.SEED_COLUMNS:
+        raise ValueError(f"{path} does not begin with the seed table's header")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if len(words) != len(run_model.SEED_COLUMNS):
+            raise ValueError(f"{path}: not a row of the seed table: {line!r}")
+        row = dict(zip(run_model.SEED_COLUMNS, (float(word) for word in words)))
+        for name in ("seed", "cal_trim_a", "cal_trim_b", "missing_codes"):
+            row[name] = int(row[name])
+        rows.append(row)
+    if [row["seed"] for row in rows] != list(range(first, first + count)):
+        raise ValueError(f"{path} does not hold seeds {first} to {first + count - 1}")
+    return rows
+
+
+def run_chunk(corner, parameters, folder, first, count, reuse=False):
     """Calibrate and record seeds first to first + count - 1, measure each, and drop its records."""
+    if reuse:
+        rows = read_chunk(folder, first, count)
+        if rows is not None:
+            return corner, rows, None
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "chunk.log"
     with open(log, "w") as stream:
@@ -51,6 +77,8 @@ def table(results, seeds, commit, started):
         f"seeds 1 to {seeds}, each drawing every comparator's offset and each channel's gain and sampling instant.",
         "The interval is the exact (Clopper-Pearson) 95 % binomial interval of the share of seeds above the",
         "specification's -55 dBc. The image tone is the interleaving image at fs/2 - fin of the 8 MHz sine.",
+        "A seed whose tone bin is exactly empty reads -inf. The model's CPU time is not counted for chunks",
+        "taken from an earlier run of the same seeds (--reuse).",
         "",
         "| Corner | Seeds | Above -55 dBc | Share | 95 % interval | Worst spur (dBc) | Its seed, trim A, B "
         "| Worst DNL (LSB), seed | Worst image tone (dBc), seed | Model CPU (min) |",
@@ -63,7 +91,8 @@ def table(results, seeds, commit, started):
             f"| {corner} | {found['seeds']} | {found['above']} | {100 * found['share']:.2f} % "
             f"| {100 * lower:.3f} to {100 * upper:.3f} % | {found['worst_spur_dbc']:.2f} "
             f"| {found['worst_spur_seed']}, {trim_a}, {trim_b} | {found['worst_dnl_lsb']:.3f}, {found['worst_dnl_seed']} "
-            f"| {found['worst_image_dbc']:.2f}, {found['worst_image_seed']} | {cpu / 60:.1f} |")
+            f"| {found['worst_image_dbc']:.2f}, {found['worst_image_seed']} "
+            f"| {'not counted' if cpu is None else f'{cpu / 60:.1f}'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -75,6 +104,8 @@ def main():
     parser.add_argument("--seeds", type=int, default=1000)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "yield" / "seeds")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the seed tables of chunks that an earlier run of the same seeds finished")
     arguments = parser.parse_args()
     corners = [corner for corner in arguments.corners.split(",") if corner]
     if not corners or arguments.seeds < 1:
@@ -100,11 +131,12 @@ def main():
             for first in range(1, arguments.seeds + 1, CHUNK):
                 count = min(CHUNK, arguments.seeds + 1 - first)
                 folder = arguments.work / corner / f"seeds_{first}"
-                futures.append(pool.submit(run_chunk, corner, parameters[corner], folder, first, count))
+                futures.append(pool.submit(run_chunk, corner, parameters[corner], folder, first, count,
+                                           arguments.reuse))
         for future in futures:
             corner, found, seconds = future.result()
             rows[corner].extend(found)
-            cpu[corner] += seconds
+            cpu[corner] = None if seconds is None or cpu[corner] is None else cpu[corner] + seconds
             progress(f"{corner}: {len(rows[corner])} of {arguments.seeds} seeds measured")
 
     # Summarize every corner

@@ -59,8 +59,13 @@ class Summary(unittest.TestCase):
     def test_spur_at_the_limit_is_not_above(self):
         self.assertEqual(spur_yield.summarize([row(1, -55.0), row(2, -55.01)])["above"], 0)
 
+    def test_empty_tone_bin_is_no_tone(self):
+        found = spur_yield.summarize([row(1, -math.inf, image=-math.inf), row(2, -56.0)])
+        self.assertEqual((found["worst_spur_dbc"], found["worst_spur_seed"], found["above"]), (-56.0, 2, 0))
+
     def test_garbled_rows_fail(self):
-        for rows in ([], [row(1, math.nan)], [row(1, -56.0), row(1, -57.0)], [row(1, -56.0, dnl=math.inf)]):
+        for rows in ([], [row(1, math.nan)], [row(1, -56.0), row(1, -57.0)], [row(1, -56.0, dnl=math.inf)],
+                     [row(1, math.inf)], [row(1, -56.0, image=math.nan)]):
             with self.assertRaises(ValueError, msg=str(rows)):
                 spur_yield.summarize(rows)
 
