@@ -302,6 +302,41 @@ before the thinnest blocks were drawn.
        the outputs ramping until the midpoint gates follow; the decay ratio of 0.12 to 0.15 is a
        damping of about 0.55.
      - Preamp bench at every corner (rows preamp_cm_settling, 5 ns, and preamp_cm_damping, 0.3).
+   * - H1
+     - The half-rate spur's margin is thin: over 480 model seeds outside CI's 20, one seed reached
+       -54.98 dBc at ss_cold and -54.99 dBc at ss_hot, and a shift of comparator 16 against its channel
+       moves that tail further.
+     - Degrades half_rate_spur
+     - make yield runs the model on 1,000 fixed seeds at every corner with the parameters that the
+       model bench measures there, and writes the share above -55 dBc with its exact 95 % interval, the
+       worst spur with its seed and trim codes, the worst DNL and the worst image tone to
+       doc/spur_yield.md (make yield at commit 0b9eada; the summary was written again from the same
+       seed tables once it took an empty tone bin as no tone). One seed of 1,000 (seed 702, trim codes 14 and 15) lies above -55 dBc at tt, ss_cold,
+       ss_hot and ff_cold, at -54.73 to -54.87 dBc, a share of 0.1 % (0.003 to 0.56 %), and none at
+       ff_hot. CI's 20 seeds pass with 0.03 dB at ss_hot (-55.03 dBc). The drawn comparator, whose
+       extracted offset sigma is 35 to 40 % larger, would move the 20 seeds past -55 dBc at every
+       corner, so the macro keeps its schematic (open-items list). The seed that noise decides (H7) is
+       left to the power-down work, which changes the votes. Open as a yield.
+     - make yield (doc/spur_yield.md); model bench at every corner in CI.
+   * - H2
+     - The model sampled both channels at one instant with one gain, so the interleaving image at fs/2 -
+       fin was missing from it and from the SFDR near Nyquist.
+     - Degrades the model's SFDR figures
+     - The model bench runs a deck of eight channel fronts with mismatch on at its fixed seed
+       (benches/model/channels.sp): each front is the clock generator's output stage for samp, sampb and
+       rst1 with the channel's clock-line wire estimates and five fine units (sampling switches and the
+       trim slice, both extracted), and reads its held value at a zero input, on a 27 mV/ns ramp and at
+       plus and minus 0.3 V. The spread over the fronts gives the channel skew and gain sigma, and the
+       model draws each channel's skew and gain from them for every seed and moves its sample by skew
+       times the input's slope. A test with skews and gains drawn large finds the image at the level
+       that its arithmetic gives, within 1 dB. Model bench of make yield at commit 0b9eada: skew sigma
+       4.0, 29.9, 18.8, 1.4 and 1.4 ps and gain sigma 0.10, 0.39, 0.07, 0.07 and 0.05 % at tt, ss_cold,
+       ss_hot, ff_cold and ff_hot; worst image tone of the 8 MHz sine over 20 seeds -55.1, -43.9, -55.5,
+       -58.2 and -61.3 dBc; SFDR near Nyquist 55.1, 43.5, 48.2, 55.4 and 55.5 dBc. The deck releases the
+       stage-1 reset on the switch's own edge, where the clock generator releases it 0.2 ns before, and
+       the spread at the slow corners was not traced further. Open for the slow corners (open-items list,
+       sfdr_nyquist_stretch).
+     - Model bench at every corner (image_tone_dbc and its seed), make yield.
    * - H5
      - The core bench and the model's comparator-array deck ran at the default reltol of 1e-3, while G3
        showed up to 0.3 mV of solver error on floating stage-2 inputs there. These decks give the
