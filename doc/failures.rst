@@ -505,3 +505,20 @@ offset bench through comparator 16 read 0.0557 LSB sigma at ss_hot (5 seeds, bud
 
 Fix: none yet. The macro keeps the comparator's schematic, the drawn comparator stays signed off in its
 own configuration, and the item is on the open-items list with these figures.
+
+Drawn sampling switch in the macro: a slow calibration bench
+------------------------------------------------------------
+
+In the CI run of commit 8ec8eb8, with the trim array and the sampling switch extracted in the macro,
+calibration seeds 1 and 2 reached the bench's 30-minute time-out, where a seed had taken 7 to 10 minutes.
+
+Cause: the extracted sampling switch. The calibration deck of seed 1, shortened to 16 periods and run
+side by side in four variants, took 150 CPU s with the switch and the trim array on their schematics,
+164 s with the trim array extracted, and had not finished after 9 minutes with both extracted. Grounding
+the switch's couplings under 0.1 fF or 0.5 fF did not bring it back (both past 2.5 minutes when the runs
+were stopped). The converter showed no such cost. What in the switch's extraction makes the floating,
+tightly tolerated calibration deck take so many more steps was not found.
+
+Fix: none yet. The macro keeps the switch's schematic, the drawn switch stays signed off in its own
+configuration, and the item is on the open-items list.
+

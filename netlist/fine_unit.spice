@@ -16,5 +16,8 @@ xtrim pp0 pp1 pp2 pp3 pp4 pn0 pn1 pn2 pn3 pn4 rp rn gp gn vss trim_slice
 xrgp gp rst1 vcm vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.096667 nrs=0.096667 sa=0 sb=0 sd=0 mult=1 m=1
 xrgn gn rst1 vcm vss sky130_fd_pr__nfet_03v3_nvt L=0.5 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.096667 nrs=0.096667 sa=0 sb=0 sd=0 mult=1 m=1
 
-* The top plates' wiring comes with the drawn trim slice, which holds Cs
+* wire estimates of the top plates; the trim array's own configuration, which extracts the slice with its
+* 24 fF of top-plate wiring, keeps them as well
+cwgp gp vss 4f
+cwgn gn vss 4f
 .ends fine_unit
