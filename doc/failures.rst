@@ -522,3 +522,19 @@ tightly tolerated calibration deck take so many more steps was not found.
 Fix: none yet. The macro keeps the switch's schematic, the drawn switch stays signed off in its own
 configuration, and the item is on the open-items list.
 
+
+Drawn trim array in the macro: the half-rate spur over its limit
+-----------------------------------------------------------------
+
+With the compact trim array extracted in the macro (and the comparator and the sampling switch on their
+schematics), the model's half-rate spur over the specification's 20 seeds read -54.961 dBc at ff_hot on
+seed 16, against -55.317 dBc with the slice's schematic. With the sampling switch extracted too, the worst
+was -55.026 dBc at ss_hot.
+
+Cause: seed 16 sits on a trim code boundary at every corner, and the extracted slice moves the trim
+shifts by a few thousandths of an LSB, which is enough to move its search to the other code. The row has
+about 0.3 dB of margin on the 20 seeds (design review H1).
+
+Fix: none yet. The macro keeps the slice's schematic with its top-plate wire estimates, and the trim array
+stays signed off in its own configuration (open-items list). The seed that noise decides (design review
+H7) is the next step.

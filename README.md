@@ -12,11 +12,13 @@ Four blocks are drawn in Magic, each by a short script in `layout/` and each sig
 configuration (DRC, LVS, extraction and its row on the extracted netlist): one fine channel's preamps and
 interpolation array (`interp_core`), the trim array (`trim_slice`, which holds Cs and the five trim bits
 of a fine unit, and `trim_plates`), the comparator, and the bootstrapped sampling switch. Every
-simulation of the macro uses the interpolation core, the trim array and the sampling switch as
-extracted from their layouts (the last three from an extraction with parallel devices merged, `make
-reduced`), and the other blocks, the comparator among them, from their schematics with estimated wire
-loads. The drawn comparator raises its own offset sigma by about 40 %, which the half-rate spur cannot
-take, so the macro keeps its schematic (open-items list).
+simulation of the macro uses the interpolation core as extracted from its layout, and the other blocks
+from their schematics with estimated wire loads. The trim array, the comparator and the sampling switch
+are drawn and signed off, but the macro keeps their schematics for now (open-items list): extracted, the
+trim array moves the model's half-rate spur past -55 dBc on one seed of the specification's 20, the
+drawn comparator raises its own offset sigma by about 40 %, and the extracted switch makes the
+calibration bench more than three times slower. `make reduced` writes the extraction with parallel
+devices merged that the macro would take for them.
 
 ![Drawn interpolation core](doc/interp_core_layout.png)
 
@@ -68,24 +70,26 @@ core, 77 CPU minutes, run outside CI); the record is `doc/supply_ramp.md`.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 38348b5 (2026-12-21,
-33 minutes of wall time on 8 cores), unless a line says otherwise. The converter and block figures are from
-the schematics with the interpolation core extracted from its layout (tagged schematic + extracted core),
-the drawn core's own rows from the extracted core alone (extracted), and the rest from the schematics.
-The real-number model's figures are tagged model; its parameters come from block decks that the same
-bench runs on the schematics and the extracted core. The corners are tt (1.8 V, 27 C), ss_cold and
-ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C
-and 85 C, resistors and capacitors low).
+The converter, calibration, model and block tables below come from `.ci/run` on a clean clone of commit
+38348b5 (2026-12-21, 33 minutes of wall time on 8 cores), before the trim array, the comparator and the
+sampling switch were drawn. Since then the comparator's latch PMOS is 0.35 um long instead of 0.5, the
+core bench runs at reltol 3e-4, Cs sits in the trim slice, and the model draws channel gain and skew, so
+those tables are not yet those of the present sources; the drawn blocks' own tables and the spur yield
+name their runs. The converter and block figures are from the schematics with the interpolation core
+extracted from its layout (tagged schematic + extracted core), each drawn block's own rows from that
+block extracted alone (extracted), and the rest from the schematics. The real-number model's figures
+are tagged model; its parameters come from block decks that the same bench runs. The corners are tt
+(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and
+ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
 
-In that run both configurations ended SIGNOFF PASS: the drawn core (DRC, LVS, extraction, its rows and
-its planted fault) and the macro (all 28 rows at their corners, the model agreement goal, and three
-planted faults). No row keeps the verdict from SIGNOFF PASS. The open-items list holds only the
-project's own items, which the sign-off does not judge: the sampling skew at two crossed corners, the
-CPU budget of CI, and the SFDR near Nyquist of a stretch row.
+In that run both configurations of the time ended SIGNOFF PASS. Runs of the present sources outside CI:
+the four drawn blocks' configurations ended SIGNOFF PASS (bootstrap_switch, comparator and interp_core
+in the clean-clone CI run of commit 9ea6bfb, trim_array in its run at commit d31a8f7), and the model bench
+at every corner met half_rate_spur with -55.29 dBc at worst (ss_cold) on the specification's 20 seeds.
 
 The datasheet `doc/datasheet.md` (`make datasheet`) gathers every figure of the sign-off runs at every
-corner, tagged model, schematic, schematic + extracted core, extracted or logic, with the `make corners`
-run, the noise estimates and the curves.
+corner, tagged model, schematic, schematic + extracted blocks, extracted or logic, with the `make corners`
+run, the `make yield` summary, the noise estimates and the curves.
 
 ### Whole converter (schematic + extracted core)
 
@@ -133,18 +137,49 @@ and seed 16 of a 20-seed run failed the check by 0.136 LSB (design review G3, `d
 The twenty seeds of `make corners` at the new tolerance are in `doc/corners_cal.md`. A seed took 7.0 to
 10.1 minutes of analysis, against the bench's time-out of 30 minutes.
 
-### Drawn interpolation core (extracted)
+### Drawn blocks (extracted)
 
-| Figure | Limit | ss_cold | ss_hot |
-|---|---|---|---|
-| Interpolated zero-crossing error (LSB) | at most 0.25 | 0.089 | 0.076 |
-| Gain to the comparators, extracted | | 13.81 | 15.29 |
-| Magic DRC and KLayout DRC errors | 0 | 0 | |
-| LVS | match | match | |
-| Area (um2) | | 107,270 | |
+Each block's own configuration runs Magic and KLayout DRC, netgen LVS, a capacitance-only extraction
+and its bench on the extracted netlist at every corner it names. The figures of interp_core, the
+comparator and the sampling switch come from the clean-clone CI run of commit 9ea6bfb, those of the trim
+array from its own sign-off run at commit d31a8f7 (the fine unit had no top-plate wire estimate then).
 
-The core bench releases the resets as the clock generator does (failure notes); before, its figures
-were 0.180 and 0.190 LSB and gains of 11.67 and 12.52 (CI run of commit 83adc39).
+| Block | Area (um2) | Wiring (fF) | DRC errors, Magic and KLayout | LVS | Verdict |
+|---|---|---|---|---|---|
+| `interp_core` (one fine channel's preamps and interpolation array) | 107,273 | 3,122 | 0, 0 | match | SIGNOFF PASS |
+| `trim_slice` (Cs and the five trim bits of both sides, 14 by 8 units a side) | 2,994 | | 0, 0 | match | SIGNOFF PASS |
+| `trim_plates` (plate switches of the five bits) | 1,978 | | 0, 0 | match | (with trim_slice) |
+| `comparator` | 325 | 59.9 | 0, 0 | match | SIGNOFF PASS |
+| `bootstrap_switch` | 491 | 38.0 | 0, 0 | match | SIGNOFF PASS |
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Interpolated zero-crossing error (LSB) | at most 0.25 | | 0.101 | 0.079 | | |
+| Gain to the comparators | | | 14.02 | 15.34 | | |
+| Trim step (LSB) | at most 0.25 | 0.2387 | 0.2394 | 0.2405 | 0.2395 | 0.2388 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.685 | 3.689 | 3.689 | 3.682 | 3.682 |
+| Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | 0 | 0 | 0 | 0 |
+| 1 mV decision time (ps) | | 644 | 904 | 906 | 502 | 554 |
+| Kickback at the pins (mV) | | 306 | 269 | 313 | 271 | 326 |
+| Sampling switch on-resistance, 0.5 to 1.3 V (kohm) | at most 5 | 0.331 | 0.379 | 0.519 | 0.191 | 0.350 |
+| Boosted gate over the supply while on (V) | at most 0.1 | -0.283 | -0.192 | -0.214 | -0.359 | -0.411 |
+| Gate over the supply while off (V) | at most 0.1 | 0.086 | 0.086 | 0.081 | 0.093 | 0.074 |
+| Hold feed-through at full scale (LSB) | at most 0.5 | 0.158 | 0.149 | 0.148 | 0.170 | 0.168 |
+
+The core bench now runs at reltol 3e-4 (design review H5) and the fine unit's Cs sits in the trim slice's
+schematic, so the core's figures moved from 0.089 and 0.076 LSB and gains of 13.81 and 15.29 (CI run of
+commit 38348b5). The comparator's own bench reads a bench offset of -0.05 to +0.21 mV on the drawn cell.
+The macro simulates the trim array, the comparator and the sampling switch from their schematics. With
+the trim array extracted in the macro, the model's half-rate spur read -54.96 dBc at ff_hot on seed 16,
+which sits on a trim code boundary at every corner (-55.32 dBc with its schematic). Drawn, the comparator's offset sigma at the pins over the model's array of 64 comparators
+reads 4.94 mV at ss_hot on Magic's extraction against 3.48 mV on the schematic (runs outside CI at commit
+0b9eada), and with it the model's half-rate spur passed -55 dBc on one of the 20 seeds at every corner.
+With the extracted switch, the calibration bench's first 16 periods took more than 9 CPU minutes against
+2.5 on the schematic, and two seeds of a CI run reached the bench's 30-minute time-out (failure notes,
+open-items list). A converter run of 8.5 periods at tt took 171.7 s of analysis with the trim array
+extracted against 172.4 s on its schematic, 258.3 against 254.9 s (+1.4 %) with the switch extracted as
+well (two runs side by side under load at commit 0b9eada), and 194.2 against 180.2 s (+7.8 %, but
++12.9 % of CPU time in all) with all three new blocks extracted.
 
 ### Comparator offset (schematic + extracted core)
 
@@ -217,6 +252,27 @@ five seeds of the row comparator_offset, which runs the whole midscale path. Fiv
 by a factor of 0.35 to 1.67, so the two agree. One-off runs of the array at seeds 2 and 3 gave 0.063
 and 0.057 LSB. The model draws every comparator from this sigma and leaves out the preamps' own
 residual mismatch, which the auto-zero stores.
+
+### Spur yield (model)
+
+The half-rate spur after calibration is a yield on the 5-bit trim. `make yield` ran the model on 1,000
+fixed seeds at every corner with the parameters that the model bench measured there (model bench at
+commit 0b9eada, with the sampling switch extracted as well, which the macro no longer does, about 33 minutes of wall time on five cores; the model's CPU time was not counted,
+because the summary was written again from the same seed tables after a fix of its reading of an empty
+tone bin). The interval is the exact 95 % binomial interval. CI keeps the specification's 20 seeds.
+
+| Corner | Seeds | Above -55 dBc | Share | 95 % interval | Worst spur (dBc) | Its seed, trim A, B | Worst DNL (LSB), seed | Worst image tone (dBc), seed | Model CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.73 | 702, 14, 15 | 0.282, 962 | -52.56, 363 | not counted |
+| ss_cold | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.73 | 702, 14, 15 | 0.281, 211 | -40.94, 762 | not counted |
+| ss_hot | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.73 | 702, 14, 15 | 0.282, 665 | -52.21, 501 | not counted |
+| ff_cold | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.87 | 702, 14, 15 | 0.282, 962 | -55.22, 363 | not counted |
+| ff_hot | 1000 | 0 | 0.00 % | 0.000 to 0.368 % | -55.26 | 702, 14, 15 | 0.281, 870 | -58.24, 363 | not counted |
+
+The worst seed, 702, ends at trim codes 14 and 15 at every corner. The image tone is the interleaving
+image of the 8 MHz sine, from the channel gain and skew that the model draws for each seed (design review
+H2); at ss_cold the model's channel-front deck gives a gain sigma of 0.39 % and a skew sigma of 29.9 ps,
+against 0.05 to 0.10 % and 1.4 to 4.0 ps at tt and the fast corners.
 
 ### Blocks
 
