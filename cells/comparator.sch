@@ -56,18 +56,18 @@ C {lab_pin.sym} 680 0 0 1 {name=l_Mlatchtail_g sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 720 -30 0 0 {name=l_Mlatchtail_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 0 0 0 {name=l_Mlatchtail_b sig_type=std_logic lab=vdd}
 T {W=6: full latch current from the start} 840 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 160 0 0 {name=Mlatchpp L=0.35 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 160 0 0 {name=Mlatchpp L=0.40 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 190 0 0 {name=l_Mlatchpp_d sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 680 160 0 1 {name=l_Mlatchpp_g sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 720 130 0 0 {name=l_Mlatchpp_s sig_type=std_logic lab=latch_tail}
 C {lab_pin.sym} 720 160 0 0 {name=l_Mlatchpp_b sig_type=std_logic lab=vdd}
-T {low Vt W=4 L=0.35: the drawn latch decides in 0.9 ns at ss, 1.9 mV at the input} 840 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=Mlatchpn L=0.35 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low Vt W=4 L=0.4: the drawn latch decides 1 mV in 0.98 ns at ss, 0.35 raised the offset} 840 140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=Mlatchpn L=0.40 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 350 0 0 {name=l_Mlatchpn_d sig_type=std_logic lab=latch_n}
 C {lab_pin.sym} 680 320 0 1 {name=l_Mlatchpn_g sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 720 290 0 0 {name=l_Mlatchpn_s sig_type=std_logic lab=latch_tail}
 C {lab_pin.sym} 720 320 0 0 {name=l_Mlatchpn_b sig_type=std_logic lab=vdd}
-T {low Vt W=4 L=0.35: the drawn latch decides in 0.9 ns at ss, 1.9 mV at the input} 840 300 0 0 0.25 0.25 {}
+T {low Vt W=4 L=0.4: the drawn latch decides 1 mV in 0.98 ns at ss, 0.35 raised the offset} 840 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 480 0 0 {name=Mlatchnp L=0.42 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 450 0 0 {name=l_Mlatchnp_d sig_type=std_logic lab=latch_p}
 C {lab_pin.sym} 680 480 0 1 {name=l_Mlatchnp_g sig_type=std_logic lab=latch_n}

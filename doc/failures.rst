@@ -450,11 +450,29 @@ ss_cold, so no drawing of those sizes could meet 1.0 ns.
 Fix: the input bars have identical neighbourhoods (vss shields on metal1 and local interconnect outside
 both, the rows above the pair lifted 0.6 um, the tail reaching the pair along the axis), the latch rows
 are A A B B B B A A with half-width fingers so that each drain owns two inner strips, the cross-coupling
-runs on local interconnect in a shorter gap, and the latch PMOS pair is 0.35 um long instead of 0.5.
-The drawn cell (325 um2, 60 fF of wiring) decides in 644, 904, 906, 502 and 554 ps at tt, ss_cold,
-ss_hot, ff_cold and ff_hot with a bench offset of -0.05 to +0.21 mV. The shorter latch moved the model
-array's offset sigma at ss_hot from 3.45 to 3.48 mV at the pins (schematic). Moving the two drain tracks
-0.02 um below the pair's centre took out the +0.05 to +0.1 mV that the faster latch had added.
+runs on local interconnect in a shorter gap, and the latch PMOS pair is 0.40 um long instead of 0.5
+(see the next entry for 0.35). The drawn cell (325 um2, 60 fF of wiring) decides in 684, 972, 978, 523
+and 585 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot with a bench offset of -0.07 to +0.17 mV
+(`signoff run signoff/comparator.toml` outside CI on the present drawing). Moving the two drain tracks
+0.02 um below the pair's centre took out the +0.05 to +0.1 mV that a faster latch had added.
+
+Shorter latch PMOS: the macro's comparator offset over its budget
+-----------------------------------------------------------------
+
+With the latch PMOS at 0.35 um the drawn comparator decided in 904 and 906 ps at ss, but the clean-clone
+CI run of commit 9ea6bfb read comparator_offset at 0.0599 LSB sigma over its 5 seeds at ss_hot (0.164,
+0.023, 0.023, 0.102 and 0.055 LSB), against the budget of 0.058 and 0.049 with the 0.5 um latch.
+
+Cause: a faster latch leaves the first stage less time to amplify before it regenerates, so the latch's
+own mismatch counts more at the input. Seeds 1 and 2 moved by one and two probe steps of 1/64 LSB, and
+the model array's sigma at the pins at ss_hot rose from 3.45 to 3.48 mV. On a compact drawing of the
+same sizes the latch took 1,110 and 1,123 ps at ss at 0.5 um and 1,034 ps at 0.44 um, both past the
+1.0 ns that its bench reads (runs outside CI).
+
+Fix: the latch PMOS is 0.40 um long. The drawn cell decides in 972 and 978 ps at ss, comparator_offset
+reads 0.0511 LSB sigma at ss_hot (0.148, 0.039, 0.023, 0.102 and 0.055 LSB), the model array's sigma
+at the pins is 3.45 mV at ss_hot, and the model's half-rate spur is -55.24 dBc at worst (ss_cold), in
+runs outside CI on the schematic comparator with the extracted core.
 
 
 Trim slice with no ground port: its substrate floated

@@ -297,8 +297,8 @@ puts "drive pair"
 set nrow [expr {$latch_row - 0.25}]
 set prow 12.64
 lassign [fingers nfetlvt ndiff ndc 0.0 $nrow 0.5 0.42 {n n n n n n n n} 0.79] strips gates
-# The latch PMOS is L 0.35 for a faster regeneration at ss
-lassign [fingers pfetlvt pdiff pdc 0.0 $prow 1.0 0.35 {n n n n n n n n} 0.79] pstrips pgates
+# The latch PMOS is L 0.40 for a faster regeneration at ss
+lassign [fingers pfetlvt pdiff pdc 0.0 $prow 1.0 0.40 {n n n n n n n n} 0.79] pstrips pgates
 # Each NMOS gate climbs on poly of its own length and stops 0.13 short of the PMOS diffusion, where
 # the shorter PMOS gate's own end takes over
 foreach x $gates {rect poly [expr {$x - 0.21}] [expr {$nrow + 0.5}] [expr {$x + 0.21}] [expr {$prow - 0.13}]}

@@ -72,7 +72,7 @@ core, 77 CPU minutes, run outside CI); the record is `doc/supply_ramp.md`.
 
 The converter, calibration, model and block tables below come from `.ci/run` on a clean clone of commit
 38348b5 (2026-12-21, 33 minutes of wall time on 8 cores), before the trim array, the comparator and the
-sampling switch were drawn. Since then the comparator's latch PMOS is 0.35 um long instead of 0.5, the
+sampling switch were drawn. Since then the comparator's latch PMOS is 0.40 um long instead of 0.5, the
 core bench runs at reltol 3e-4, Cs sits in the trim slice, and the model draws channel gain and skew, so
 those tables are not yet those of the present sources; the drawn blocks' own tables and the spur yield
 name their runs. The converter and block figures are from the schematics with the interpolation core
