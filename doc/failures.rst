@@ -517,9 +517,15 @@ half-rate spur above -55 dBc on one of its 20 seeds at every corner, worst -54.5
 
 Cause: the model's array of 64 comparators at ss_hot (mismatch on, fixed seed) reads 4.94 mV sigma at
 the pins on Magic's extraction of the drawn comparator and 4.70 mV on the reduced one, against 3.48 mV
-on its schematic (3.90 against 2.88 mV at tt). The extracted wiring, 5 to 8 fF on each of the drain and
-latch nodes, slows the first stage, so the latch's own mismatch counts more at the input. The midscale
-offset bench through comparator 16 read 0.0557 LSB sigma at ss_hot (5 seeds, budget 0.058).
+on its schematic (3.90 against 2.88 mV at tt). The midscale offset bench through comparator 16 read
+0.0557 LSB sigma at ss_hot (5 seeds, budget 0.058). That cause is not settled. The array draws its
+mismatch at one fixed seed, and the extracted netlist, with other devices in another order, takes other
+draws. With the latch PMOS at 0.40 um the array at tt read 3.99 mV extracted against 2.77 mV on the
+schematic at that seed, but the schematic alone reads 3.63 and 3.42 mV at seeds 2 and 4, so the estimate
+from 64 comparators scatters by about as much as the difference. Setting the schematic's latch fingers
+to the drawing's four a device moved the schematic's figure to 3.89 mV, and either row alone to 3.92 or
+4.15 mV, which is the same scatter. The extracted array at seeds 2 to 4 stopped at ngspice's BSIM4
+parameter check (u0 below zero in the clock tail of one comparator), which was not followed further.
 
 Fix: none yet. The macro keeps the comparator's schematic, the drawn comparator stays signed off in its
 own configuration, and the item is on the open-items list with these figures.
@@ -530,15 +536,22 @@ Drawn sampling switch in the macro: a slow calibration bench
 In the CI run of commit 8ec8eb8, with the trim array and the sampling switch extracted in the macro,
 calibration seeds 1 and 2 reached the bench's 30-minute time-out, where a seed had taken 7 to 10 minutes.
 
-Cause: the extracted sampling switch. The calibration deck of seed 1, shortened to 16 periods and run
-side by side in four variants, took 150 CPU s with the switch and the trim array on their schematics,
-164 s with the trim array extracted, and had not finished after 9 minutes with both extracted. Grounding
-the switch's couplings under 0.1 fF or 0.5 fF did not bring it back (both past 2.5 minutes when the runs
-were stopped). The converter showed no such cost. What in the switch's extraction makes the floating,
-tightly tolerated calibration deck take so many more steps was not found.
+Cause: not the switch alone. The calibration deck of seed 1, shortened to 16 periods and run side by
+side in four variants at tt, took 173 CPU s with the switch and the trim array on their schematics,
+168 s with the switch extracted, 186 s with the trim array extracted, and had not finished after 18
+minutes with both extracted. On short decks with the trim array extracted the extra cost sits in Newton
+iterations between the clock edges (24.5 an accepted point against 6.1 on 4 periods), and any element
+between the switch's held node and its boosted gate brought it back: its 0.028 fF coupling, 1e-21 F or
+1e15 ohm in its place each took about 19,000 iterations on 2 periods against 2,400. So the cost follows
+the ordering of the circuit matrix, not what the switch does, which is why grounding couplings could not
+help. A 1 Tohm shunt on every node (ngspice's rshunt) brought the 2-period deck back to 2,402 iterations,
+and leaks of 1 Tohm on the 18 floating inputs of stages 2 and 3 and the comparators alone to 3,983, so
+nodes with no DC path are where Newton stalls. With those leaks and both blocks extracted the 16 periods
+took 296 CPU s against 189 s with the switch's schematic. Some other node without a DC path is still to
+be found. These were runs outside CI, with the comparator's latch PMOS still at 0.5 um.
 
-Fix: none yet. The macro keeps the switch's schematic, the drawn switch stays signed off in its own
-configuration, and the item is on the open-items list.
+Fix: the macro keeps the trim array's schematic (next entry), and with it the extracted switch costs the
+calibration deck nothing, so the macro simulates the drawn switch extracted.
 
 
 Drawn trim array in the macro: the half-rate spur over its limit

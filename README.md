@@ -402,9 +402,9 @@ print the zero-crossing error and the gain at ss_cold and ss_hot:
 
     make core
 
-`make layout` draws every block in `layout/`, and `make reduced` extracts the trim array and the sampling
-switch through their configurations and merges their parallel devices into `build/reduced/`, which the
-macro's configuration simulates. Each simulating target builds both first.
+`make layout` draws every block in `layout/`, and `make reduced` extracts the trim array through its
+configuration and merges its parallel devices into `build/reduced/`, the form in which the macro's
+configuration would simulate it. Each simulating target builds both first.
 
 Run the model on 1,000 fixed seeds at every corner, with the parameters that the model bench measures
 there, and write the share of seeds above -55 dBc with its 95 % interval, the worst spur with its seed
