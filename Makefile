@@ -188,7 +188,7 @@ layout: netlist
 # The macro simulates these drawn cells from their extraction with parallel fingers, MIM units and
 # capacitors merged, each cell's own configuration signing off the extraction as Magic writes it.
 # Couplings under the given fF go to vss. Entries are configuration:cell:fF.
-REDUCED := trim_array:trim_slice:0 trim_array:trim_plates:0 bootstrap_switch:bootstrap_switch:0
+REDUCED := trim_array:trim_slice:0 trim_array:trim_plates:0
 
 reduced: layout
 	@mkdir -p build/reduced

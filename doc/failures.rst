@@ -550,8 +550,14 @@ nodes with no DC path are where Newton stalls. With those leaks and both blocks 
 took 296 CPU s against 189 s with the switch's schematic. Some other node without a DC path is still to
 be found. These were runs outside CI, with the comparator's latch PMOS still at 0.5 um.
 
-Fix: the macro keeps the trim array's schematic (next entry), and with it the extracted switch costs the
-calibration deck nothing, so the macro simulates the drawn switch extracted.
+With the trim array back on its schematic the calibration bench took the same iterations with the
+extracted switch as with its schematic (113,822 against 113,374 on seed 1), but the model bench's core
+deck, which holds the same floating inputs, took 616 CPU s at ss_hot against 114 s and ran past the
+bench's 15 minutes at ff_cold and ff_hot (run of make yield outside CI at commit 885b319).
+
+Fix: none yet. The macro keeps the switch's schematic, the drawn switch stays signed off in its own
+configuration, and the item is on the open-items list. A leak on the floating inputs in every deck, with
+each bench's figures checked against the present ones, is the next step.
 
 
 Drawn trim array in the macro: the half-rate spur over its limit

@@ -14,11 +14,11 @@ interpolation array (`interp_core`), the trim array (`trim_slice`, which holds C
 of a fine unit, and `trim_plates`), the comparator, and the bootstrapped sampling switch. Every
 simulation of the macro uses the interpolation core as extracted from its layout, and the other blocks
 from their schematics with estimated wire loads. The trim array, the comparator and the sampling switch
-are drawn and signed off, but the macro keeps their schematics for now (open-items list): extracted, the
-trim array moves the model's half-rate spur past -55 dBc on one seed of the specification's 20, the
-drawn comparator raises its own offset sigma by about 40 %, and the extracted switch makes the
-calibration bench more than three times slower. `make reduced` writes the extraction with parallel
-devices merged that the macro would take for them.
+are drawn and signed off, but the macro keeps their schematics for now (open-items list): with the trim
+array or the comparator extracted the model's half-rate spur passes -55 dBc on one seed of the
+specification's 20, and with the switch extracted the model bench's core deck runs past its time-out at
+the fast corners. `make reduced` writes the extraction with parallel devices merged that the macro
+would take for the trim array.
 
 ![Drawn interpolation core](doc/interp_core_layout.png)
 
