@@ -71,21 +71,16 @@ core, 77 CPU minutes, run outside CI); the record is `doc/supply_ramp.md`.
 ## Results
 
 The converter, calibration, model and block tables below come from `.ci/run` on a clean clone of commit
-38348b5 (2026-12-21, 33 minutes of wall time on 8 cores), before the trim array, the comparator and the
-sampling switch were drawn. Since then the comparator's latch PMOS is 0.40 um long instead of 0.5, the
-core bench runs at reltol 3e-4, Cs sits in the trim slice, and the model draws channel gain and skew, so
-those tables are not yet those of the present sources; the drawn blocks' own tables and the spur yield
-name their runs. The converter and block figures are from the schematics with the interpolation core
-extracted from its layout (tagged schematic + extracted core), each drawn block's own rows from that
-block extracted alone (extracted), and the rest from the schematics. The real-number model's figures
-are tagged model; its parameters come from block decks that the same bench runs. The corners are tt
-(1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C, resistors and capacitors high) and ff_cold and
-ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors low).
+d5dadb5 (2026-12-21, 57 minutes of wall time on 8 cores). The converter and block figures are from the
+schematics with the interpolation core extracted from its layout (tagged schematic + extracted core),
+each drawn block's own rows from that block extracted alone (extracted), and the rest from the
+schematics. The real-number model's figures are tagged model; its parameters come from block decks that
+the same bench runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 C and 85 C,
+resistors and capacitors high) and ff_cold and ff_hot (1.98 V, -40 C and 85 C, resistors and capacitors
+low).
 
-In that run both configurations of the time ended SIGNOFF PASS. Runs of the present sources outside CI:
-the four drawn blocks' configurations ended SIGNOFF PASS (bootstrap_switch, comparator and interp_core
-in the clean-clone CI run of commit 9ea6bfb, trim_array in its run at commit d31a8f7), and the model bench
-at every corner met half_rate_spur with -55.29 dBc at worst (ss_cold) on the specification's 20 seeds.
+In that run every configuration ended SIGNOFF PASS: needle_interp with 28 of 28 rows met, and the four
+drawn blocks (interp_core, trim_array, comparator and bootstrap_switch).
 
 The datasheet `doc/datasheet.md` (`make datasheet`) gathers every figure of the sign-off runs at every
 corner, tagged model, schematic, schematic + extracted blocks, extracted or logic, with the `make corners`
@@ -95,17 +90,17 @@ run, the `make yield` summary, the noise estimates and the curves.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.47 | 47.90 | 48.82 | 48.03 | 47.77 |
+| SNDR, 8.125 MHz at -1 dBFS, 40 MS/s (dB) | 45 at tt, 42 at every corner | 48.59 | 48.10 | 48.87 | 48.08 | 47.77 |
 | SNDR of an ideal quantizer at the fitted phase (dB) | | 48.89 | 49.38 | 48.89 | 48.99 | 49.00 |
-| SFDR (dB) | | 56.1 | 57.4 | 57.9 | 57.2 | 56.5 |
-| fs/2 bin of the 64-sample record at trim codes 16 and 16, not the spur (dBc) | | -62.0 | none | -74.0 | none | -62.1 |
-| Fitted amplitude (LSB, 114.1 at the source) | | 110.7 | 111.4 | 110.9 | 110.2 | 112.1 |
-| Power, supply and reference pins (mW) | 8 at tt | 6.03 | 4.28 | 5.12 | 7.04 | 8.66 |
+| SFDR (dB) | | 54.7 | 57.9 | 56.7 | 57.0 | 56.5 |
+| fs/2 bin of the 64-sample record at trim codes 16 and 16, not the spur (dBc) | | -64.5 | -74.1 | none | none | -62.1 |
+| Fitted amplitude (LSB, 114.1 at the source) | | 110.7 | 111.4 | 111.0 | 110.2 | 112.1 |
+| Power, supply and reference pins (mW) | 8 at tt | 6.07 | 4.33 | 5.15 | 7.07 | 8.70 |
 | Samples with a bank not selecting exactly one segment | 0 | 0 | 0 | 0 | 0 | 0 |
 | Bubbles in the coarse and fine thermometers, fine codes out of the window | | 0 | 0 | 0 | 0 | 0 |
 
 At 50 MS/s and tt the SNDR is 48.57 dB (stretch row, at least 42 dB), against 48.89 dB for an ideal
-quantizer, at 6.52 mW. Every corner lies within 1.5 dB of the ideal quantizer (design review F1). The
+quantizer, at 6.56 mW. Every corner lies within 1.5 dB of the ideal quantizer (design review F1). The
 fitted amplitude is 1.8 to 3.4 % under the source at every corner, a linear gain of the sampling path.
 
 The fs/2 bin of a 64-sample record is not the half-rate spur. Quantization leaves about 0.07 LSB sigma
@@ -124,25 +119,25 @@ offset after the search from the offset before it moved by the trim step to the 
 
 | Seed | A before | B before | Mismatch before | Trim A | Trim B | A after | B after | Mismatch after (limit 0.35) | Check | Analysis (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 0.078 | 0.047 | 0.031 | 15 | 15 | -0.172 | -0.172 | 0.000 | 0.020 | 10.1 |
-| 2 | 0.172 | 0.109 | 0.062 | 15 | 15 | -0.078 | -0.141 | 0.062 | 0.011 | 9.6 |
-| 3 | 0.109 | 0.078 | 0.031 | 15 | 15 | -0.141 | -0.141 | 0.000 | 0.020 | 7.5 |
-| 4 | 0.109 | 0.016 | 0.094 | 15 | 15 | -0.172 | -0.234 | 0.062 | 0.042 | 7.0 |
-| 5 | 0.078 | 0.047 | 0.031 | 15 | 15 | -0.172 | -0.172 | 0.000 | 0.020 | 9.3 |
+| 1 | 0.016 | 0.141 | 0.125 | 15 | 15 | -0.203 | -0.047 | 0.156 | 0.052 | 15.6 |
+| 2 | 0.109 | 0.047 | 0.062 | 15 | 16 | -0.109 | 0.047 | 0.156 | 0.020 | 15.0 |
+| 3 | 0.047 | 0.172 | 0.125 | 15 | 15 | -0.172 | -0.078 | 0.094 | 0.020 | 16.2 |
+| 4 | 0.141 | -0.078 | 0.219 | 15 | 16 | -0.078 | -0.047 | 0.031 | 0.031 | 16.9 |
+| 5 | 0.109 | 0.078 | 0.031 | 15 | 15 | -0.141 | -0.172 | 0.031 | 0.011 | 16.8 |
 
 The bench runs at reltol 3e-4. At ngspice's default of 1e-3 the floating stage-2 inputs carried up to
 0.3 mV of solver error at a decision, so a probe reading could move by a few steps: seed 5 read channel
 A at -0.078 LSB before the search and stopped at code 16, where at 3e-4 it reads +0.078 and stops at 15,
 and seed 16 of a 20-seed run failed the check by 0.136 LSB (design review G3, `doc/trim_history.md`).
-The twenty seeds of `make corners` at the new tolerance are in `doc/corners_cal.md`. A seed took 7.0 to
-10.1 minutes of analysis, against the bench's time-out of 30 minutes.
+The twenty seeds of `make corners` at the new tolerance are in `doc/corners_cal.md`. A seed took 15.0 to
+16.9 minutes of analysis, against the bench's time-out of 30 minutes (7.0 to 10.1 in the CI run of commit
+38348b5, simulation cost below).
 
 ### Drawn blocks (extracted)
 
 Each block's own configuration runs Magic and KLayout DRC, netgen LVS, a capacitance-only extraction
-and its bench on the extracted netlist at every corner it names. The figures of interp_core, the
-comparator and the sampling switch come from the clean-clone CI run of commit 9ea6bfb, those of the trim
-array from its own sign-off run at commit d31a8f7 (the fine unit had no top-plate wire estimate then).
+and its bench on the extracted netlist at every corner it names. The figures come from the same CI run
+of commit d5dadb5.
 
 | Block | Area (um2) | Wiring (fF) | DRC errors, Magic and KLayout | LVS | Verdict |
 |---|---|---|---|---|---|
@@ -154,40 +149,48 @@ array from its own sign-off run at commit d31a8f7 (the fine unit had no top-plat
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Interpolated zero-crossing error (LSB) | at most 0.25 | | 0.101 | 0.079 | | |
-| Gain to the comparators | | | 14.02 | 15.34 | | |
-| Trim step (LSB) | at most 0.25 | 0.2387 | 0.2394 | 0.2405 | 0.2395 | 0.2388 |
-| Trim range, smaller end (LSB) | at least 3.5 | 3.685 | 3.689 | 3.689 | 3.682 | 3.682 |
+| Interpolated zero-crossing error (LSB) | at most 0.25 | | 0.088 | 0.084 | | |
+| Gain to the comparators | | | 13.55 | 15.09 | | |
+| Trim step (LSB) | at most 0.25 | 0.2492 | 0.2392 | 0.2390 | 0.2390 | 0.2389 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.686 | 3.689 | 3.689 | 3.681 | 3.682 |
 | Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | 0 | 0 | 0 | 0 |
-| 1 mV decision time (ps) | | 644 | 904 | 906 | 502 | 554 |
-| Kickback at the pins (mV) | | 306 | 269 | 313 | 271 | 326 |
+| 1 mV decision time (ps) | | 684 | 972 | 978 | 523 | 585 |
+| Kickback at the pins (mV) | | 307 | 269 | 312 | 273 | 330 |
 | Sampling switch on-resistance, 0.5 to 1.3 V (kohm) | at most 5 | 0.331 | 0.379 | 0.519 | 0.191 | 0.350 |
 | Boosted gate over the supply while on (V) | at most 0.1 | -0.283 | -0.192 | -0.214 | -0.359 | -0.411 |
 | Gate over the supply while off (V) | at most 0.1 | 0.086 | 0.086 | 0.081 | 0.093 | 0.074 |
 | Hold feed-through at full scale (LSB) | at most 0.5 | 0.158 | 0.149 | 0.148 | 0.170 | 0.168 |
 
-The core bench now runs at reltol 3e-4 (design review H5) and the fine unit's Cs sits in the trim slice's
+The core bench runs at reltol 3e-4 (design review H5) and the fine unit's Cs sits in the trim slice's
 schematic, so the core's figures moved from 0.089 and 0.076 LSB and gains of 13.81 and 15.29 (CI run of
-commit 38348b5). The comparator's own bench reads a bench offset of -0.05 to +0.21 mV on the drawn cell.
+commit 38348b5). The trim step at tt comes from one code: code 9 reads 0.011 LSB off the mirror of code
+22, so its step reads 0.2492 LSB and the next 0.2264, where every other step lies between 0.236 and
+0.239 LSB, as at the other corners; that reading was not traced. The comparator's latch PMOS is 0.40 um
+long, and its own bench reads a bench offset of -0.07 to +0.17 mV on the drawn cell (a run of
+`signoff run signoff/comparator.toml` outside CI).
+
 The macro simulates the trim array, the comparator and the sampling switch from their schematics. With
 the trim array extracted in the macro, the model's half-rate spur read -54.96 dBc at ff_hot on seed 16,
-which sits on a trim code boundary at every corner (-55.32 dBc with its schematic). Drawn, the comparator's offset sigma at the pins over the model's array of 64 comparators
-reads 4.94 mV at ss_hot on Magic's extraction against 3.48 mV on the schematic (runs outside CI at commit
-0b9eada), and with it the model's half-rate spur passed -55 dBc on one of the 20 seeds at every corner.
-With the extracted switch, the calibration bench's first 16 periods took more than 9 CPU minutes against
-2.5 on the schematic, and two seeds of a CI run reached the bench's 30-minute time-out (failure notes,
-open-items list). A converter run of 8.5 periods at tt took 171.7 s of analysis with the trim array
-extracted against 172.4 s on its schematic, 258.3 against 254.9 s (+1.4 %) with the switch extracted as
-well (two runs side by side under load at commit 0b9eada), and 194.2 against 180.2 s (+7.8 %, but
-+12.9 % of CPU time in all) with all three new blocks extracted.
+which sits on a trim code boundary at every corner. With the drawn comparator extracted it read -54.98,
+-54.74 and -54.93 dBc at tt, ss_cold and ss_hot, again on seed 16 (runs outside CI at commit dcdaf5a). The
+model's array of 64 comparators read 3.99 mV sigma at tt with the drawn comparator against 2.77 mV with
+its schematic at the bench's fixed seed, but the schematic alone reads 3.63 and 3.42 mV at seeds 2 and 4,
+so one seed does not show how much of that the drawing adds. With the switch extracted (and the trim
+array on its schematic), the calibration bench took the same iterations as on the schematic, but the
+model bench's core deck took 616 CPU s at ss_hot against 114 s and ran past its 15 minutes at ff_cold
+and ff_hot (failure notes, open-items list). A converter run of 8.5 periods at tt took 171.7 s of
+analysis with the trim array extracted against 172.4 s on its schematic, 258.3 against 254.9 s (+1.4 %)
+with the switch extracted as well (two runs side by side under load at commit 0b9eada), and 194.2
+against 180.2 s (+7.8 %, but +12.9 % of CPU time in all) with all three new blocks extracted.
 
 ### Comparator offset (schematic + extracted core)
 
 | Figure | Budget | ss_hot |
 |---|---|---|
-| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.049 |
+| Sigma over 5 seeds of the midscale transition through the drawn core and comparator 16 (LSB) | 0.058 | 0.051 |
 
-The bench runs at reltol 3e-4 (0.046 at 1e-4 in a run outside CI). At ngspice's default reltol of 1e-3
+The seeds read 0.148, 0.039, 0.023, 0.102 and 0.055 LSB. The bench runs at reltol 3e-4 (with the 0.5 um
+latch PMOS of the earlier sources 0.049, and 0.046 at 1e-4 in a run outside CI). At ngspice's default reltol of 1e-3
 the floating stage-2 inputs carried solver error into the bisection, which read 0.066 LSB at ss_hot and
 0.047 to 0.066 LSB at the other corners (runs outside CI of the earlier sources, not rerun at 3e-4).
 Only ss_hot is in CI. The budget, the changes tried and the tolerance runs are in the offset budget of
@@ -207,50 +210,55 @@ as in the converter bench. Worst seeds are printed.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Half-rate spur after calibration, worst of 20 seeds (dBc) | at most -55 | -55.56 | -55.36 | -55.39 | -55.85 | -55.32 |
-| Its seed, and its trim codes A and B | | 7, 15, 14 | 16, 15, 14 | 16, 15, 14 | 15, 15, 14 | 17, 14, 15 |
+| Half-rate spur after calibration, worst of 20 seeds (dBc) | at most -55 | -55.53 | -55.24 | -55.42 | -55.47 | -55.49 |
+| Its seed, and its trim codes A and B | | 16, 15, 14 | 16, 15, 14 | 16, 15, 14 | 16, 15, 14 | 16, 15, 14 |
 | Seeds above -55 dBc | | 0 | 0 | 0 | 0 | 0 |
-| DNL, worst seed (LSB) | at most 0.5 | 0.219 | 0.219 | 0.219 | 0.219 | 0.281 |
+| Interleaving image of the 8 MHz sine, worst seed (dBc) | | -61.05 | -52.22 | -54.54 | -63.62 | -50.31 |
+| DNL, worst seed (LSB) | at most 0.5 | 0.219 | 0.250 | 0.249 | 0.250 | 0.250 |
 | Missing codes | 0 | 0 | 0 | 0 | 0 | 0 |
-| INL, worst seed (LSB) | | 0.244 | 0.212 | 0.188 | 0.213 | 0.213 |
-| SFDR near Nyquist, worst seed (dBc) | 60, stretch | 55.26 | 55.33 | 55.36 | 56.13 | 55.31 |
-| SNDR of the 64-sample record (dB) | 45 at tt, stretch | 49.21 | 49.25 | 48.85 | 49.08 | 49.21 |
-| SNDR of the 4096-sample sine, no mismatch (dB) | | 48.82 | 48.84 | 48.82 | 48.78 | 48.77 |
-| Transistor part of the bench (CPU s) | budget 360 | 182 | 184 | 178 | 261 | 211 |
+| INL, worst seed (LSB) | | 0.184 | 0.219 | 0.219 | 0.247 | 0.219 |
+| SFDR near Nyquist, worst seed (dBc) | 60, stretch | 55.25 | 52.15 | 54.46 | 55.39 | 50.23 |
+| SNDR of the 64-sample record (dB) | 45 at tt, stretch | 49.21 | 49.25 | 48.85 | 49.02 | 49.21 |
+| SNDR of the 4096-sample sine, no mismatch (dB) | | 48.83 | 48.84 | 48.81 | 48.83 | 48.77 |
+| Transistor part of the bench (CPU s) | budget 360 | 325 | 277 | 289 | 389 | 299 |
 
 `make cal` prints both calibrations at tt. On the model, 20 seeds end at trim codes 14 to 15 with
-residuals of -0.26 to +0.02 LSB; on transistors, five seeds end at codes 15 and 16 (table above). The
+residuals of -0.28 to +0.02 LSB; on transistors, five seeds end at codes 15 and 16 (table above). The
 model's midscale offset before calibration is about +0.21 LSB at code 16 without mismatch, against
 +0.08 LSB on the calibration bench without mismatch (review of commit bcfe71c), because its core deck
 drives the bottom plates straight and leaves out the sampling switches' charge. That part is the same
 in both channels, so it moves the codes that the search finds but not the half-rate spur.
 
-The DNL comes from a ramp with 32 samples a code, so it is resolved to 1/32 LSB. The worst DNL is
-0.281 LSB at ff_hot, seed 17, and the worst spur -55.32 dBc at ff_hot, seed 17. The model's SNDR on the
-64-sample record lies 0.74 dB above the transistors' 48.47 dB at tt in the same run, inside the 1.5 dB
-of the agreement goal (model_agreement_db). The largest spur near Nyquist is the half-rate tone itself,
-so the stretch row sfdr_nyquist is missed by the same channel difference that the 5-bit trim leaves
-(open-items list). Runs of the bench outside CI, one corner at a time, gave the same figures.
+The DNL comes from a ramp with 32 samples a code, so it is resolved to 1/32 LSB. The worst spur is seed
+16 at every corner, which sits on a trim code boundary. The model's SNDR on the 64-sample record lies
+0.62 dB above the transistors' 48.59 dB at tt in the same run, inside the 1.5 dB of the agreement goal
+(model_agreement_db). The image tone comes from the channel gain and skew that the model draws for each
+seed (design review H2); at ss_cold and ff_hot the largest spur near Nyquist is the image of the
+19.99 MHz tone, elsewhere the half-rate tone, so the stretch row sfdr_nyquist is missed (open-items
+list). The transistor part took 389 CPU s at ff_cold, over the bench's own budget of 360 s; the core
+deck (134 s there) and the comparator array (84 s) take the most.
 
 Parameters that the bench measured (the array of 64 comparators at one fixed seed with mismatch on;
 noise figures are estimates from `.noise` and from kT/C):
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Largest zero-crossing error, extracted core (LSB) | 0.112 | 0.089 | 0.076 | 0.118 | 0.097 |
-| Zero crossing of comparator 16, extracted core (LSB) | 0.077 | 0.061 | 0.063 | 0.056 | 0.089 |
-| Gain to the comparators, extracted core | 14.33 | 13.81 | 15.29 | 13.10 | 12.71 |
-| Comparator offset sigma at its pins (mV), at the channel input (LSB) | 2.88, 0.043 | 3.07, 0.048 | 3.45, 0.048 | 2.32, 0.038 | 2.92, 0.049 |
-| Comparator noise, estimate (uV rms) | 549 | 436 | 611 | 425 | 643 |
+| Largest zero-crossing error, extracted core (LSB) | 0.096 | 0.088 | 0.084 | 0.121 | 0.120 |
+| Zero crossing of comparator 16, extracted core (LSB) | 0.083 | 0.063 | 0.070 | 0.085 | 0.115 |
+| Gain to the comparators, extracted core | 14.36 | 13.55 | 15.09 | 12.45 | 11.85 |
+| Comparator offset sigma at its pins (mV), at the channel input (LSB) | 2.77, 0.041 | 3.15, 0.050 | 3.45, 0.049 | 2.31, 0.040 | 2.45, 0.044 |
+| Channel skew sigma (ps), channel gain sigma (%) | 1.6, 0.05 | 9.1, 0.14 | 5.1, 0.11 | 1.2, 0.04 | 3.1, 0.18 |
+| Comparator noise, estimate (uV rms) | 559 | 443 | 620 | 432 | 653 |
 | Sampling noise kT/C, estimate (uV rms) | 216 | 167 | 207 | 220 | 273 |
-| Largest coarse threshold error (LSB, overlap 8) | 2.18 | 1.07 | 1.48 | 1.46 | 3.61 |
-| Largest trim step (LSB) | 0.2388 | 0.2399 | 0.2392 | 0.2389 | 0.2391 |
-| Sampling instant after the clock's rise (ns) | 12.873 | 13.162 | 12.999 | 12.771 | 12.698 |
+| Largest coarse threshold error (LSB, overlap 8) | 2.18 | 1.02 | 1.41 | 1.47 | 3.61 |
+| Largest trim step (LSB) | 0.2393 | 0.2391 | 0.2393 | 0.2388 | 0.2391 |
+| Sampling instant after the clock's rise (ns) | 12.872 | 13.162 | 13.000 | 12.771 | 12.699 |
 
-The comparator alone gives 0.048 LSB sigma at ss_hot over 64 comparators, against 0.066 LSB over the
+The comparator alone gives 0.049 LSB sigma at ss_hot over 64 comparators, against 0.051 LSB over the
 five seeds of the row comparator_offset, which runs the whole midscale path. Five seeds scatter a sigma
-by a factor of 0.35 to 1.67, so the two agree. One-off runs of the array at seeds 2 and 3 gave 0.063
-and 0.057 LSB. The model draws every comparator from this sigma and leaves out the preamps' own
+by a factor of 0.35 to 1.67, so the two agree. One array of 64 scatters too: at tt the schematic array
+reads 2.77 mV at the bench's seed and 3.63 and 3.42 mV at seeds 2 and 4 (runs outside CI at commit
+dcdaf5a), and earlier runs at ss_hot gave 0.063 and 0.057 LSB at seeds 2 and 3. The model draws every comparator from this sigma and leaves out the preamps' own
 residual mismatch, which the auto-zero stores.
 
 ### Spur yield (model)
@@ -278,22 +286,22 @@ against 0.05 to 0.10 % and 1.4 to 4.0 ps at tt and the fast corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Trim step (LSB) | at most 0.25 | 0.2390 | 0.2392 | 0.2389 | 0.2388 | 0.2395 |
-| Trim range, smaller end (LSB) | at least 3.5 | 3.698 | 3.699 | 3.699 | 3.698 | 3.698 |
+| Trim step (LSB) | at most 0.25 | 0.2392 | 0.2398 | 0.2388 | 0.2388 | 0.2392 |
+| Trim range, smaller end (LSB) | at least 3.5 | 3.698 | 3.698 | 3.699 | 3.698 | 3.698 |
 | Bias start-up after a 10 us supply ramp (us) | at most 2 | 0 | 0 | 0 | 0 | 0 |
 | Latch flips in 20 ns of comparator reset | 0 | 0 | 0 | 0 | 0 | 0 |
 | Wrong comparator decisions at plus and minus 1 mV | 0 | 0 | 0 | 0 | 0 | 0 |
-| 1 mV decision time (ps) | | 661 | 919 | 922 | 504 | 581 |
-| Kickback at the pins, single-ended and differential (mV) | | 337, 3.4 | 305, 2.1 | 334, 1.8 | 317, 6.3 | 351, 5.1 |
-| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.008 | 0.026 | 0.078 | | |
+| 1 mV decision time (ps) | | 594 | 802 | 811 | 467 | 529 |
+| Kickback at the pins, single-ended and differential (mV) | | 334, 4.1 | 300, 2.4 | 343, 2.2 | 305, 6.3 | 355, 6.1 |
+| Conversion history, after -100 against +100 LSB (LSB) | at most 0.5 | 0.007 | 0.027 | 0.090 | | |
 | Mid-rail switch on-resistance, 0.5 to 1.25 V (kohm) | at most 5 | 0.82 | 0.99 | 1.27 | 0.51 | 0.76 |
 | Reference line settling to 0.1 LSB (ns) | at most 5 | 2.16 | 2.76 | 3.48 | 1.30 | 1.65 |
 | Ladder tap error (LSB) | at most 0.05 | 0.00001 | 0.00001 | 0.00007 | 0.00001 | 0.0009 |
 | Preamp gain into its interpolation load | 3 to 4.5 | 4.14 | 3.98 | 4.05 | 4.26 | 4.15 |
 | Preamp common-mode settling to 1 % of a current step (ns) | at most 5 | 3.84 | 3.98 | 4.52 | 2.74 | 3.06 |
 | Its decay ratio after the first overshoot | at most 0.3 | 0.136 | 0.149 | 0.142 | 0.132 | 0.119 |
-| Coarse against fine sampling instant (ns) | at most 0.1 | 0.016 | 0.075 | | | |
-| Comparator input noise, estimate from .noise (uV rms) | | 550 | 437 | 612 | 426 | 644 |
+| Coarse against fine sampling instant (ns) | at most 0.1 | 0.019 | 0.075 | | | |
+| Comparator input noise, estimate from .noise (uV rms) | | 560 | 443 | 621 | 432 | 654 |
 
 The crossed corners (slow transistors at -40 C and 1.98 V, fast ones at 85 C and 1.62 V, and the
 passives opposite to the transistors) are in `doc/crossed_corners.md`, from a run of `make crossed` on the
@@ -352,29 +360,32 @@ which leaves out the loading of the kit's models (7 to 12 s a run). ngspice take
 clock: a probe deck (a transient of a resistor, capacitor and diode) alone gave 196.5 s of analysis for
 196.5 CPU s, and the same deck sharing its core with a busy loop for its first 30 s gave 208.0 s of
 analysis for 188.4 CPU s. So the table is the CPU time where each run had a core to itself, and above it
-where runs shared cores. The whole CI run took 216.0 CPU minutes (213.4 user and 2.6 system, the
-children of `.ci/run`) and 33 minutes of wall time, over the 200 CPU minutes that keep a run on two cores
-inside the 120-minute stop; the budget stays on the open-items list. The calibration bench at reltol
-3e-4 costs about 14 minutes more than at the default (43.4 against 29.6). The flow and the logic bench, the planted faults,
-the build and the tests, the loading of the models and the Icarus runs make up the rest beside the
-table's total.
+where runs shared cores. The whole CI run took 362.7 CPU minutes (360.0 user and 2.7 system, the
+children of `.ci/run`, read from the two lines of `times` that it printed, because its summary line of
+that run read 0.0, a fault of the script since mended) and 57 minutes of wall time. That is far over
+the 200 CPU minutes that keep a run on two cores inside the 120-minute stop, and over the 216.0 CPU
+minutes and 33 minutes of the CI run of commit 38348b5, where the benches took about 195 minutes of
+analysis against 319.6 here; the budget stays on the open-items list with the figures. The flow and the
+logic bench, the planted faults, the build and the tests, the loading of the models and the Icarus runs
+make up the rest beside the table's total.
 
 | Bench | Runs | Minutes of analysis | Longest run |
 |---|---|---|---|
-| converter | 5 corners | 95.1 | 24.9 (ff_cold) |
-| cal | 5 seeds at tt | 43.4 | 10.1 (seed 1) |
-| model, its block decks (the Icarus part adds about 0.5 a corner) | 5 corners | 18.0 | 4.8 (ff_cold) |
-| converter50 | tt | 16.3 | 16.3 |
-| comparator_offset | 5 seeds at ss_hot | 5.9 | 1.3 |
-| history | tt, ss_cold, ss_hot | 3.6 | 1.3 (tt) |
-| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 5.2 | 1.9 (ss_hot) |
-| sampling | tt, ss_cold | 2.9 | 1.5 (ss_cold) |
-| switches | 5 corners | 2.7 | 0.7 (ff_cold) |
-| trim | 5 corners | 1.2 | 0.3 (ff_cold) |
-| comparator, comparator_noise, preamp, preamp_noise, ladder, bias | 5 corners each | 0.2 | |
+| converter | 5 corners | 148.5 | 40.4 (ff_cold) |
+| cal | 5 seeds at tt | 80.6 | 16.9 (seed 4) |
+| model, its block decks (the Icarus part adds about 0.5 a corner) | 5 corners | 30.2 | 7.6 (ff_cold) |
+| converter50 | tt | 25.3 | 25.3 |
+| comparator_offset | 5 seeds at ss_hot | 10.9 | 2.3 (seed 3) |
+| switches | 5 corners | 7.0 | 1.6 (ff_cold) |
+| history | tt, ss_cold, ss_hot | 6.0 | 2.0 (tt) |
+| core, in the macro's run and in the drawn core's run | ss_cold, ss_hot, twice | 7.6 | 2.3 (ss_hot) |
+| trim, in the macro's run and in the trim array's run | 5 corners, twice | 5.7 | 0.8 (ff_cold) |
+| sampling | tt, ss_cold | 4.4 | 2.3 (ss_cold) |
+| bootstrap, the sampling switch's own bench | 5 corners | 0.9 | 0.2 (ff_hot) |
+| comparator (twice), comparator_noise, preamp, preamp_noise, ladder, bias | 5 corners each | 0.4 | |
 
-The flow took 2.6 CPU minutes on two cores and the logic bench about 6 CPU seconds (their logs in
-the run folders of calflow and calbench).
+The flow took 260 CPU s on two cores and the logic bench about 8 CPU seconds (their logs in the run
+folders of calflow and calbench).
 
 ## Tools
 
