@@ -310,13 +310,13 @@ before the thinnest blocks were drawn.
      - make yield runs the model on 1,000 fixed seeds at every corner with the parameters that the
        model bench measures there, and writes the share above -55 dBc with its exact 95 % interval, the
        worst spur with its seed and trim codes, the worst DNL and the worst image tone to
-       doc/spur_yield.md (make yield at commit 0b9eada; the summary was written again from the same
-       seed tables once it took an empty tone bin as no tone). One seed of 1,000 (seed 702, trim codes 14 and 15) lies above -55 dBc at tt, ss_cold,
-       ss_hot and ff_cold, at -54.73 to -54.87 dBc, a share of 0.1 % (0.003 to 0.56 %), and none at
-       ff_hot. CI's 20 seeds pass with 0.03 dB at ss_hot (-55.03 dBc). The drawn comparator, whose
-       extracted offset sigma is 35 to 40 % larger, would move the 20 seeds past -55 dBc at every
-       corner, so the macro keeps its schematic (open-items list). The seed that noise decides (H7) is
-       left to the power-down work, which changes the votes. Open as a yield.
+       doc/spur_yield.md. At commit d5dadb5 (the macro with the drawn core extracted and the other
+       blocks on their schematics) 1, 2, 2, 1 and 0 seeds of 1,000 lie above -55 dBc at tt, ss_cold,
+       ss_hot, ff_cold and ff_hot (0.1 to 0.2 %, 95 % upper bound 0.72 %), worst -54.42 dBc at ss_hot
+       (seed 502, trim codes 14 and 15). CI's 20 seeds pass with 0.24 dB at ss_cold (-55.24 dBc, seed
+       16). With the drawn trim array or the drawn comparator extracted, seed 16 of the 20 passes -55 dBc,
+       so the macro keeps their schematics (open-items list). The seed that noise decides (H7) is left to
+       the power-down work, which changes the votes. Open as a yield.
      - make yield (doc/spur_yield.md); model bench at every corner in CI.
    * - H2
      - The model sampled both channels at one instant with one gain, so the interleaving image at fs/2 -
@@ -325,17 +325,20 @@ before the thinnest blocks were drawn.
      - The model bench runs a deck of eight channel fronts with mismatch on at its fixed seed
        (benches/model/channels.sp): each front is the clock generator's output stage for samp, sampb and
        rst1 with the channel's clock-line wire estimates and five fine units (sampling switches and the
-       trim slice, both extracted), and reads its held value at a zero input, on a 27 mV/ns ramp and at
-       plus and minus 0.3 V. The spread over the fronts gives the channel skew and gain sigma, and the
-       model draws each channel's skew and gain from them for every seed and moves its sample by skew
-       times the input's slope. A test with skews and gains drawn large finds the image at the level
-       that its arithmetic gives, within 1 dB. Model bench of make yield at commit 0b9eada: skew sigma
-       4.0, 29.9, 18.8, 1.4 and 1.4 ps and gain sigma 0.10, 0.39, 0.07, 0.07 and 0.05 % at tt, ss_cold,
-       ss_hot, ff_cold and ff_hot; worst image tone of the 8 MHz sine over 20 seeds -55.1, -43.9, -55.5,
-       -58.2 and -61.3 dBc; SFDR near Nyquist 55.1, 43.5, 48.2, 55.4 and 55.5 dBc. The deck releases the
-       stage-1 reset on the switch's own edge, where the clock generator releases it 0.2 ns before, and
-       the spread at the slow corners was not traced further. Open for the slow corners (open-items list,
-       sfdr_nyquist_stretch).
+       trim slice, each as the configuration gives it, today their schematics), and reads its held value
+       at a zero input, on a 27 mV/ns ramp and at plus and minus 0.3 V. The spread over the fronts gives
+       the channel skew and gain sigma, and the model draws each channel's skew and gain from them for
+       every seed and moves its sample by skew times the input's slope. A test with skews and gains drawn
+       large finds the image at the level that its arithmetic gives, within 1 dB. Clean-clone CI run of
+       commit d5dadb5: skew sigma 1.6, 9.1, 5.1, 1.2 and 3.1 ps and gain sigma 0.05, 0.14, 0.11, 0.04
+       and 0.18 % at tt, ss_cold, ss_hot, ff_cold and ff_hot; worst image tone of the 8 MHz sine over 20
+       seeds -61.0, -52.2, -54.5, -63.6 and -50.3 dBc; SFDR near Nyquist 55.3, 52.1, 54.5, 55.4 and
+       50.2 dBc. With the sampling switch extracted the deck gave a worst image tone of -50.7, -44.5 and
+       -54.9 dBc at tt, ss_cold and ss_hot (make yield outside CI at commit 885b319), and with the switch
+       and the trim array extracted skew sigmas up to 29.9 ps at ss_cold (make yield at commit 0b9eada).
+       The deck releases the stage-1 reset on the switch's own edge, where the clock generator releases
+       it 0.2 ns before, and the spread at the slow corners was not traced further. Open for the slow
+       corners and ff_hot (open-items list, sfdr_nyquist_stretch).
      - Model bench at every corner (image_tone_dbc and its seed), make yield.
    * - H5
      - The core bench and the model's comparator-array deck ran at the default reltol of 1e-3, while G3

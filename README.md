@@ -264,23 +264,22 @@ residual mismatch, which the auto-zero stores.
 ### Spur yield (model)
 
 The half-rate spur after calibration is a yield on the 5-bit trim. `make yield` ran the model on 1,000
-fixed seeds at every corner with the parameters that the model bench measured there (model bench at
-commit 0b9eada, with the sampling switch extracted as well, which the macro no longer does, about 33 minutes of wall time on five cores; the model's CPU time was not counted,
-because the summary was written again from the same seed tables after a fix of its reading of an empty
-tone bin). The interval is the exact 95 % binomial interval. CI keeps the specification's 20 seeds.
+fixed seeds at every corner with the parameters that the model bench measured there (commit d5dadb5,
+46 minutes of wall time on five cores beside a CI run, 160 CPU minutes, of them 125 in the model). The
+interval is the exact 95 % binomial interval. CI keeps the specification's 20 seeds.
 
-| Corner | Seeds | Above -55 dBc | Share | 95 % interval | Worst spur (dBc) | Its seed, trim A, B | Worst DNL (LSB), seed | Worst image tone (dBc), seed | Model CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.73 | 702, 14, 15 | 0.282, 962 | -52.56, 363 | not counted |
-| ss_cold | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.73 | 702, 14, 15 | 0.281, 211 | -40.94, 762 | not counted |
-| ss_hot | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.73 | 702, 14, 15 | 0.282, 665 | -52.21, 501 | not counted |
-| ff_cold | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.87 | 702, 14, 15 | 0.282, 962 | -55.22, 363 | not counted |
-| ff_hot | 1000 | 0 | 0.00 % | 0.000 to 0.368 % | -55.26 | 702, 14, 15 | 0.281, 870 | -58.24, 363 | not counted |
+| Corner | Seeds | Above -55 dBc | Share | 95 % interval | Worst spur (dBc) | Its seed, trim A, B | Worst DNL (LSB), seed | Worst image tone (dBc), seed |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.98 | 502, 14, 15 | 0.281, 123 | -57.43, 363 |
+| ss_cold | 1000 | 2 | 0.20 % | 0.024 to 0.721 % | -54.54 | 702, 14, 15 | 0.282, 123 | -49.63, 762 |
+| ss_hot | 1000 | 2 | 0.20 % | 0.024 to 0.721 % | -54.42 | 502, 14, 15 | 0.313, 123 | -51.75, 363 |
+| ff_cold | 1000 | 1 | 0.10 % | 0.003 to 0.556 % | -54.92 | 702, 14, 15 | 0.251, 285 | -60.84, 363 |
+| ff_hot | 1000 | 0 | 0.00 % | 0.000 to 0.368 % | -55.17 | 409, 14, 15 | 0.344, 870 | -47.40, 762 |
 
-The worst seed, 702, ends at trim codes 14 and 15 at every corner. The image tone is the interleaving
-image of the 8 MHz sine, from the channel gain and skew that the model draws for each seed (design review
-H2); at ss_cold the model's channel-front deck gives a gain sigma of 0.39 % and a skew sigma of 29.9 ps,
-against 0.05 to 0.10 % and 1.4 to 4.0 ps at tt and the fast corners.
+The worst seed at every corner ends with the two channels one trim code apart (14 and 15). The image tone is the interleaving image of the 8 MHz sine, from the
+channel gain and skew that the model draws for each seed (design review H2). The summary that `make
+yield` wrote at commit 0b9eada, with the sampling switch and the trim array extracted, had one seed of
+1,000 above -55 dBc at every corner but ff_hot.
 
 ### Blocks
 
@@ -419,7 +418,7 @@ configuration would simulate it. Each simulating target builds both first.
 
 Run the model on 1,000 fixed seeds at every corner, with the parameters that the model bench measures
 there, and write the share of seeds above -55 dBc with its 95 % interval, the worst spur with its seed
-and trim codes, the worst DNL and the worst image tone to `doc/spur_yield.md` (about 150 CPU minutes on
+and trim codes, the worst DNL and the worst image tone to `doc/spur_yield.md` (about 160 CPU minutes on
 five cores; `YIELD_SEEDS`, `YIELD_CORNERS` and `YIELD_JOBS` select a part):
 
     make yield
