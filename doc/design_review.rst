@@ -362,5 +362,7 @@ before the thinnest blocks were drawn.
      - `typical` and `crossed` depend on `layout`, and `layout` draws every script in `layout/`.
        tests/test_make_targets.py copies the tracked files to a clean folder and checks that `make
        -n` of every target in the README's use section runs the steps that its run needs (xschem,
-       Icarus, Magic). The same test on the old `typical` line finds the layout missing. Closed.
+       Icarus, Magic). The same test on the old `typical` line finds the layout missing. `make typical`
+       in a fresh clone of commit d5dadb5 with an empty HOME ended with exit status 0 and 48.59 dB at
+       6.07 mW (25.2 CPU minutes, beside other runs). Closed.
      - make test.

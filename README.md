@@ -361,7 +361,9 @@ clock: a probe deck (a transient of a resistor, capacitor and diode) alone gave 
 analysis for 188.4 CPU s. So the table is the CPU time where each run had a core to itself, and above it
 where runs shared cores. The whole CI run took 362.7 CPU minutes (360.0 user and 2.7 system, the
 children of `.ci/run`, read from the two lines of `times` that it printed, because its summary line of
-that run read 0.0, a fault of the script since mended) and 57 minutes of wall time. That is far over
+that run read 0.0, a fault of the script since mended) and 57 minutes of wall time. The clean-clone CI
+run of commit b399d32, with the mended line, printed 357.8 CPU minutes (71 minutes of wall time beside a
+`make yield` run). That is far over
 the 200 CPU minutes that keep a run on two cores inside the 120-minute stop, and over the 216.0 CPU
 minutes and 33 minutes of the CI run of commit 38348b5, where the benches took about 195 minutes of
 analysis against 319.6 here; the budget stays on the open-items list with the figures. The flow and the
