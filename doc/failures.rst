@@ -453,7 +453,7 @@ are A A B B B B A A with half-width fingers so that each drain owns two inner st
 runs on local interconnect in a shorter gap, and the latch PMOS pair is 0.40 um long instead of 0.5
 (see the next entry for 0.35). The drawn cell (325 um2, 60 fF of wiring) decides in 684, 972, 978, 523
 and 585 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot with a bench offset of -0.07 to +0.17 mV
-(`signoff run signoff/comparator.toml` outside CI on the present drawing). Moving the two drain tracks
+(clean-clone CI run of commit d5dadb5; its own bench offset from a run of that configuration outside CI). Moving the two drain tracks
 0.02 um below the pair's centre took out the +0.05 to +0.1 mV that a faster latch had added.
 
 Shorter latch PMOS: the macro's comparator offset over its budget
@@ -472,7 +472,7 @@ same sizes the latch took 1,110 and 1,123 ps at ss at 0.5 um and 1,034 ps at 0.4
 Fix: the latch PMOS is 0.40 um long. The drawn cell decides in 972 and 978 ps at ss, comparator_offset
 reads 0.0511 LSB sigma at ss_hot (0.148, 0.039, 0.023, 0.102 and 0.055 LSB), the model array's sigma
 at the pins is 3.45 mV at ss_hot, and the model's half-rate spur is -55.24 dBc at worst (ss_cold), in
-runs outside CI on the schematic comparator with the extracted core.
+the clean-clone CI run of commit d5dadb5 (schematic comparator, extracted core).
 
 
 Trim slice with no ground port: its substrate floated
