@@ -185,8 +185,9 @@ layout: netlist
 	    && test -s build/layout/$$name.gds || { cat build/layout/$$name.log; exit 1; }; \
 	done
 
-# The macro simulates these drawn cells from their extraction with parallel fingers, MIM units and
-# capacitors merged, each cell's own configuration signing off the extraction as Magic writes it.
+# Extractions of these drawn cells with parallel fingers, MIM units and capacitors merged: the form in
+# which the macro's configuration would simulate them, though it keeps their schematics. Each cell's own
+# configuration signs off the extraction as Magic writes it.
 # Couplings under the given fF go to vss. Entries are configuration:cell:fF.
 REDUCED := trim_array:trim_slice:0 trim_array:trim_plates:0
 

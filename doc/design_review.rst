@@ -366,3 +366,9 @@ before the thinnest blocks were drawn.
        in a fresh clone of commit d5dadb5 with an empty HOME ended with exit status 0 and 48.59 dB at
        6.07 mW (25.2 CPU minutes, beside other runs). Closed.
      - make test.
+   * - H7
+     - The datasheet said that the macro simulates every drawn block extracted; it extracts the
+       interpolation core alone.
+     - Misleads a reader
+     - Tags name the extracted cells that each bench's netlists list. Closed.
+     - make test.

@@ -199,18 +199,31 @@ def read_codes(path):
 
 # Sources of figures
 
+def extracted_cells(run_folder, bench):
+    """Cells that the bench simulated from their extraction, named by the headers of its netlists at every corner."""
+    found = set()
+    for path in sorted(Path(run_folder).glob(f"spec/{bench}/*/cells.spice")):
+        found |= set(re.findall(r"^\* (\S+), extracted by Magic$", path.read_text(errors="replace"), re.MULTILINE))
+    return found
+
+
 def source_tag(run_folder, bench, netlist):
-    """Model, extracted, or schematic with the drawn blocks extracted, from what the run simulated."""
+    """Model, logic, extracted, or schematic with the cells that the run extracted named."""
     if bench in MODEL_BENCHES:
         return "model"
     if bench in LOGIC_BENCHES:
         return "logic"
     if netlist == "layout":
         return "extracted"
-    cells = sorted(Path(run_folder).glob(f"spec/{bench}/*/cells.spice"))
-    if cells and "extracted by Magic" in cells[0].read_text(errors="replace"):
+    cells = extracted_cells(run_folder, bench)
+    if not cells:
+        return "schematic"
+    if cells == {"interp_core"}:
+        return "schematic + extracted core"
+    if "interp_core" in cells:
         return "schematic + extracted blocks"
-    return "schematic"
+    raise ValueError(f"bench {bench} simulated {', '.join(sorted(cells))} extracted without the core, "
+                     "which no tag of the datasheet names")
 
 
 def read_yield(path):
@@ -476,6 +489,13 @@ def main():
         netlists = {entry[4] for entry in values if entry[0] == row["name"]}
         tags[row["name"]] = source_tag(run, bench, netlists.pop() if len(netlists) == 1 else "schematic")
     statuses = statuses_of(report)
+    # the curves of the converter come from its bench at tt and at every corner
+    converter_tag = source_tag(run, "converter", "schematic")
+    if extracted_cells(run, "converter") != {"interp_core"}:
+        raise ValueError("the section Drawn blocks says that the macro simulates the interpolation core alone "
+                         f"extracted, but its converter bench extracted {sorted(extracted_cells(run, 'converter'))}")
+    blocks_tag = (" schematic + extracted blocks (the interpolation core and more drawn blocks extracted from their"
+                  " layouts, the rest schematic),") if "schematic + extracted blocks" in {*tags.values(), converter_tag} else ""
 
     figures = spice_data.log_values(run / "spec/model/tt/command.log", ["half_rate_spur_seed", "dnl_seed"])
     made = plots(run, pictures, "tt", figures)
@@ -521,8 +541,8 @@ from the sign-off runs of {stamp}. The converter at every corner comes from the 
 commit {corners['converter']['commit']} ({corners['converter']['started']}, summary doc/{corners['converter']['file']}), and the
 calibration on twenty seeds from that of commit {corners['cal']['commit']} ({corners['cal']['started']}, summary
 doc/{corners['cal']['file']}). Each figure is tagged by what was simulated: model (the real-number model, with parameters
-from block decks of the same run), schematic, schematic + extracted blocks (the drawn blocks extracted
-from their layouts, the rest schematic), extracted, or logic (RTL bench and the routed logic).
+from block decks of the same run), schematic, schematic + extracted core (the interpolation core
+extracted from its layout, the rest schematic),{blocks_tag} extracted, or logic (RTL bench and the routed logic).
 
 needle-interp is an 8-bit, 40 MS/s two-step ADC macro on SKY130. A 4-bit coarse flash picks one of 16
 reference windows and one of two interleaved fine channels resolves the input inside it by capacitive
@@ -606,8 +626,9 @@ bench of the sign-off run). The image tone at fs/2 - fin of the 8 MHz sine is th
 ## Drawn blocks
 
 Each drawn block is a Magic Tcl script in `layout/` with its own sign-off configuration (DRC, LVS, a
-capacitance-only extraction and its row on the extracted netlist). The macro's benches simulate all of
-them extracted.
+capacitance-only extraction and its row on the extracted netlist). The macro's benches simulate the
+interpolation core extracted, and the trim array, the comparator and the sampling switch from their
+schematics (open items comparator_in_macro, bootstrap_in_macro and trim_in_macro).
 
 {drawn_section(folder, out.parent)}
 
@@ -615,7 +636,7 @@ them extracted.
 
 ## Curves
 
-Spectra at tt (schematic + extracted blocks, and model after calibration at the seed with the largest
+Spectra at tt ({converter_tag}, and model after calibration at the seed with the largest
 half-rate spur):
 
 ![Spectra](datasheet/spectra.png)
@@ -628,7 +649,7 @@ Trim transfer of one fine channel over its 32 codes at every corner (schematic):
 
 ![Trim transfer](datasheet/trim_transfer.png)
 
-SNDR at every corner against an ideal quantizer sampled at the same phase (schematic + extracted blocks):
+SNDR at every corner against an ideal quantizer sampled at the same phase ({converter_tag}):
 
 ![SNDR over the corners](datasheet/sndr_corners.png)
 

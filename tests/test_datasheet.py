@@ -134,6 +134,33 @@ class CalibrationSeed(unittest.TestCase):
             datasheet.calibration_seed("3", "cal_post: seed 3, trim codes A and B")
 
 
+class SourceTag(unittest.TestCase):
+
+    def tag(self, run, bench="converter", netlist="schematic"):
+        return datasheet.source_tag(CASES / "source_tag" / run, bench, netlist)
+
+    def test_core_alone_extracted(self):
+        self.assertEqual(self.tag("core"), "schematic + extracted core")
+
+    def test_a_block_extracted_at_one_corner_beside_the_core(self):
+        self.assertEqual(datasheet.extracted_cells(CASES / "source_tag" / "blocks", "converter"),
+                         {"interp_core", "comparator"})
+        self.assertEqual(self.tag("blocks"), "schematic + extracted blocks")
+
+    def test_nothing_extracted(self):
+        self.assertEqual(self.tag("schematic"), "schematic")
+        self.assertEqual(self.tag("core", bench="no_such_bench"), "schematic")
+
+    def test_a_block_extracted_without_the_core_fails(self):
+        with self.assertRaises(ValueError):
+            self.tag("no_core")
+
+    def test_model_logic_and_own_extraction(self):
+        self.assertEqual(self.tag("core", bench="model"), "model")
+        self.assertEqual(self.tag("core", bench="calbench"), "logic")
+        self.assertEqual(self.tag("core", netlist="layout"), "extracted")
+
+
 class Statuses(unittest.TestCase):
 
     def test_rows_and_stretch_notes(self):

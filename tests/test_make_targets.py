@@ -17,9 +17,9 @@ STEPS = {
     "reduced": re.compile(r"scripts/reduce_extracted\.py"),
 }
 
-# Steps that a run of each target needs. Every bench of the macro simulates the drawn blocks extracted, so
-# a target that simulates the macro needs the layout and the reduced extractions; the calibration bench
-# co-simulates the logic.
+# Steps that a run of each target needs. Every bench of the macro simulates the interpolation core
+# extracted, so a target that simulates the macro needs the layout; each such target also builds the
+# reduced extractions of the trim array first; the calibration bench co-simulates the logic.
 NEEDS = {
     "typical": {"netlist", "layout", "reduced"},
     "test": set(),

@@ -83,7 +83,7 @@ In that run every configuration ended SIGNOFF PASS: needle_interp with 28 of 28 
 drawn blocks (interp_core, trim_array, comparator and bootstrap_switch).
 
 The datasheet `doc/datasheet.md` (`make datasheet`) gathers every figure of the sign-off runs at every
-corner, tagged model, schematic, schematic + extracted blocks, extracted or logic, with the `make corners`
+corner, tagged model, schematic, schematic + extracted core, extracted or logic, with the `make corners`
 run, the `make yield` summary, the noise estimates and the curves.
 
 ### Whole converter (schematic + extracted core)

@@ -5,8 +5,8 @@ from the sign-off runs of .ci/run at commit b399d32, started 2026-12-21 15:13 UT
 commit 7f1f47f (2026-12-21 00:15 UTC, summary doc/corners.md), and the
 calibration on twenty seeds from that of commit 0cabb15 (2026-12-21 03:11 UTC, summary
 doc/corners_cal.md). Each figure is tagged by what was simulated: model (the real-number model, with parameters
-from block decks of the same run), schematic, schematic + extracted blocks (the drawn blocks extracted
-from their layouts, the rest schematic), extracted, or logic (RTL bench and the routed logic).
+from block decks of the same run), schematic, schematic + extracted core (the interpolation core
+extracted from its layout, the rest schematic), extracted, or logic (RTL bench and the routed logic).
 
 needle-interp is an 8-bit, 40 MS/s two-step ADC macro on SKY130. A 4-bit coarse flash picks one of 16
 reference windows and one of two interleaved fine channels resolves the input inside it by capacitive
@@ -54,7 +54,7 @@ at vcm.
 The macro runs from one 1.8 V supply (1.62 to 1.98 V). The ladder ends vrefp and vrefn set the 1.2 Vpp
 differential full scale (LSB = 4.69 mV). Power at 40 MS/s with the ladder included is
 6.07 mW at tt
-(schematic + extracted blocks).
+(schematic + extracted core).
 
 ## Performance
 
@@ -71,15 +71,15 @@ sign-off's verdict on the row, and an open item is listed with its reason in sig
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| sndr_typical | at least 45 | 48.59 |  |  |  |  | dB | schematic + extracted blocks | met |
-| sndr_corners | at least 42 | 48.59 | 48.10 | 48.87 | 48.08 | 47.77 | dB | schematic + extracted blocks | met |
-| power_typical | at most 8 | 6.07 |  |  |  |  | mW | schematic + extracted blocks | met |
-| sndr_50msps | at least 42 (stretch) | 48.57 |  |  |  |  | dB | schematic + extracted blocks | met (stretch) |
+| sndr_typical | at least 45 | 48.59 |  |  |  |  | dB | schematic + extracted core | met |
+| sndr_corners | at least 42 | 48.59 | 48.10 | 48.87 | 48.08 | 47.77 | dB | schematic + extracted core | met |
+| power_typical | at most 8 | 6.07 |  |  |  |  | mW | schematic + extracted core | met |
+| sndr_50msps | at least 42 (stretch) | 48.57 |  |  |  |  | dB | schematic + extracted core | met (stretch) |
 | offset_mismatch_cal | at most 0.35 | 0.156 (5 seeds) |  |  |  |  | LSB | schematic | met |
 | offset_mismatch_raw | no limit (stretch) | 0.219 (5 seeds) |  |  |  |  | LSB | schematic | measured (stretch) |
 | trim_step | at most 0.25 | 0.239 | 0.240 | 0.239 | 0.239 | 0.239 | LSB | schematic | met |
 | trim_range | at least 3.5 | 3.7 | 3.7 | 3.7 | 3.7 | 3.7 | LSB | schematic | met |
-| zero_crossing_error | at most 0.25 |  | 0.088 | 0.084 |  |  | LSB | schematic + extracted blocks | met |
+| zero_crossing_error | at most 0.25 |  | 0.088 | 0.084 |  |  | LSB | schematic + extracted core | met |
 | bias_startup | at most 2 | 0 | 0 | 0 | 0 | 0 | us | schematic | met |
 | half_rate_spur | at most -55 | -55.53 | -55.24 | -55.42 | -55.47 | -55.49 | dBc | model | met |
 | dnl | at most 0.5 | 0.219 | 0.250 | 0.249 | 0.250 | 0.250 | LSB | model | met |
@@ -94,17 +94,17 @@ sign-off's verdict on the row, and an open item is listed with its reason in sig
 | comparator_hold | at most 0 | 0 | 0 | 0 | 0 | 0 | flips | schematic | met |
 | comparator_noise | no limit (stretch) | 559.8 | 443.4 | 620.9 | 432.3 | 653.6 | uV | schematic | measured (stretch) |
 | preamp_noise | no limit (stretch) | 233.3 | 193.1 | 265.6 | 181.5 | 275.1 | uV | schematic | measured (stretch) |
-| comparator_offset | at most 0.058 |  |  | 0.051 (sigma of 5 seeds) |  |  | LSB | schematic + extracted blocks | met |
+| comparator_offset | at most 0.058 |  |  | 0.051 (sigma of 5 seeds) |  |  | LSB | schematic + extracted core | met |
 | comparator_decision | at most 0 | 0 | 0 | 0 | 0 | 0 | errors | schematic | met |
-| bank_select | at most 0 | 0 | 0 | 0 | 0 | 0 | samples | schematic + extracted blocks | met |
+| bank_select | at most 0 | 0 | 0 | 0 | 0 | 0 | samples | schematic + extracted core | met |
 | switch_ron | at most 5 | 0.822 | 0.994 | 1.27 | 0.506 | 0.763 | kohm | schematic | met |
 | reference_settling | at most 5 | 2.16 | 2.76 | 3.48 | 1.3 | 1.65 | ns | schematic | met |
 | ladder_taps | at most 0.05 | 1.10e-05 | 8.30e-06 | 7.44e-05 | 6.37e-06 | 8.61e-04 | LSB | schematic | met |
 | preamp_gain | at least 3, at most 4.5 | 4.14 | 3.98 | 4.05 | 4.26 | 4.15 | V/V | schematic | met |
 | preamp_cm_settling | at most 5 | 3.83 | 3.98 | 4.51 | 2.73 | 3.06 | ns | schematic | met |
 | preamp_cm_damping | at most 0.3 | 0.136 | 0.149 | 0.142 | 0.132 | 0.119 | ratio | schematic | met |
-| sampling_skew | at most 0.1 | 0.019 | 0.075 |  |  |  | ns | schematic + extracted blocks | met |
-| conversion_history | at most 0.5 | 0.007 | 0.027 | 0.090 |  |  | LSB | schematic + extracted blocks | met |
+| sampling_skew | at most 0.1 | 0.019 | 0.075 |  |  |  | ns | schematic + extracted core | met |
+| conversion_history | at most 0.5 | 0.007 | 0.027 | 0.090 |  |  | LSB | schematic + extracted core | met |
 
 ### Converter at every corner, make corners run of commit 7f1f47f
 
@@ -194,8 +194,9 @@ bench of the sign-off run). The image tone at fs/2 - fin of the 8 MHz sine is th
 ## Drawn blocks
 
 Each drawn block is a Magic Tcl script in `layout/` with its own sign-off configuration (DRC, LVS, a
-capacitance-only extraction and its row on the extracted netlist). The macro's benches simulate all of
-them extracted.
+capacitance-only extraction and its row on the extracted netlist). The macro's benches simulate the
+interpolation core extracted, and the trim array, the comparator and the sampling switch from their
+schematics (open items comparator_in_macro, bootstrap_in_macro and trim_in_macro).
 
 ### Interpolation core
 
@@ -299,7 +300,7 @@ Area bootstrap_switch 491.4 um2. Verdict of its own sign-off run: PASS (lock pas
 
 ## Curves
 
-Spectra at tt (schematic + extracted blocks, and model after calibration at the seed with the largest
+Spectra at tt (schematic + extracted core, and model after calibration at the seed with the largest
 half-rate spur):
 
 ![Spectra](datasheet/spectra.png)
@@ -312,7 +313,7 @@ Trim transfer of one fine channel over its 32 codes at every corner (schematic):
 
 ![Trim transfer](datasheet/trim_transfer.png)
 
-SNDR at every corner against an ideal quantizer sampled at the same phase (schematic + extracted blocks):
+SNDR at every corner against an ideal quantizer sampled at the same phase (schematic + extracted core):
 
 ![SNDR over the corners](datasheet/sndr_corners.png)
 
