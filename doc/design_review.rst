@@ -370,5 +370,6 @@ before the thinnest blocks were drawn.
      - The datasheet said that the macro simulates every drawn block extracted; it extracts the
        interpolation core alone.
      - Misleads a reader
-     - Tags name the extracted cells that each bench's netlists list. Closed.
+     - Tags come from the cells each bench's netlists hold extracted; any but the core stops
+       the datasheet. Closed.
      - make test.

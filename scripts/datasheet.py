@@ -208,7 +208,9 @@ def extracted_cells(run_folder, bench):
 
 
 def source_tag(run_folder, bench, netlist):
-    """Model, logic, extracted, or schematic with the cells that the run extracted named."""
+    """Model, logic, extracted, schematic, or schematic with the interpolation core extracted, from what the run
+    simulated. The tags and the section Drawn blocks name the core alone extracted in the macro, so a bench that
+    extracted any other cell stops the datasheet."""
     if bench in MODEL_BENCHES:
         return "model"
     if bench in LOGIC_BENCHES:
@@ -220,10 +222,8 @@ def source_tag(run_folder, bench, netlist):
         return "schematic"
     if cells == {"interp_core"}:
         return "schematic + extracted core"
-    if "interp_core" in cells:
-        return "schematic + extracted blocks"
-    raise ValueError(f"bench {bench} simulated {', '.join(sorted(cells))} extracted without the core, "
-                     "which no tag of the datasheet names")
+    raise ValueError(f"bench {bench} simulated {', '.join(sorted(cells))} extracted, but the datasheet's tags and "
+                     "its section Drawn blocks name the interpolation core alone")
 
 
 def read_yield(path):
@@ -491,11 +491,6 @@ def main():
     statuses = statuses_of(report)
     # the curves of the converter come from its bench at tt and at every corner
     converter_tag = source_tag(run, "converter", "schematic")
-    if extracted_cells(run, "converter") != {"interp_core"}:
-        raise ValueError("the section Drawn blocks says that the macro simulates the interpolation core alone "
-                         f"extracted, but its converter bench extracted {sorted(extracted_cells(run, 'converter'))}")
-    blocks_tag = (" schematic + extracted blocks (the interpolation core and more drawn blocks extracted from their"
-                  " layouts, the rest schematic),") if "schematic + extracted blocks" in {*tags.values(), converter_tag} else ""
 
     figures = spice_data.log_values(run / "spec/model/tt/command.log", ["half_rate_spur_seed", "dnl_seed"])
     made = plots(run, pictures, "tt", figures)
@@ -542,7 +537,7 @@ commit {corners['converter']['commit']} ({corners['converter']['started']}, summ
 calibration on twenty seeds from that of commit {corners['cal']['commit']} ({corners['cal']['started']}, summary
 doc/{corners['cal']['file']}). Each figure is tagged by what was simulated: model (the real-number model, with parameters
 from block decks of the same run), schematic, schematic + extracted core (the interpolation core
-extracted from its layout, the rest schematic),{blocks_tag} extracted, or logic (RTL bench and the routed logic).
+extracted from its layout, the rest schematic), extracted, or logic (RTL bench and the routed logic).
 
 needle-interp is an 8-bit, 40 MS/s two-step ADC macro on SKY130. A 4-bit coarse flash picks one of 16
 reference windows and one of two interleaved fine channels resolves the input inside it by capacitive

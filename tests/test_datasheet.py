@@ -142,10 +142,11 @@ class SourceTag(unittest.TestCase):
     def test_core_alone_extracted(self):
         self.assertEqual(self.tag("core"), "schematic + extracted core")
 
-    def test_a_block_extracted_at_one_corner_beside_the_core(self):
+    def test_a_block_extracted_at_one_corner_beside_the_core_fails(self):
         self.assertEqual(datasheet.extracted_cells(CASES / "source_tag" / "blocks", "converter"),
                          {"interp_core", "comparator"})
-        self.assertEqual(self.tag("blocks"), "schematic + extracted blocks")
+        with self.assertRaises(ValueError):
+            self.tag("blocks")
 
     def test_nothing_extracted(self):
         self.assertEqual(self.tag("schematic"), "schematic")
